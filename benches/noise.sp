@@ -1,0 +1,30 @@
+CAVRIN noise figure at 2 GHz in the high range
+.include ../netlist/cavrin.spice
+.include ../netlist/lna.spice
+.include ../netlist/line70.spice
+.include ../netlist/pad_model.spice
+.include ../netlist/esd_bus.spice
+
+vsupply supply 0 {vdd}
+rpackage supply package 0.2
+lpackage package vdd 1n
+ibias vdd ibias 100u
+rbias vdd ibias 1meg
+vgain gain 0 {vdd}
+rgain gain gain_hi 1k
+
+* ngspice takes instance temperatures in Celsius: 16.85 C is the 290 K of the
+* noise figure definition. The load is noiseless so only the IP is counted.
+vsource source 0 dc 0 ac 1
+rsource source rfin 50 temp=16.85
+rload rfout 0 50 noisy=0
+
+xdut rfin rfout gain_hi ibias vdd 0 cavrin
+
+.control
+set num_threads=1
+noise v(rfout) vsource lin 1 2e9 2e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

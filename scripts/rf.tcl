@@ -1,0 +1,220 @@
+namespace eval rf {
+    variable boltzmann 1.380649e-23
+    variable t0 290.0
+
+    # relative slack when matching a frequency to a grid point
+    variable slack 1e-6
+}
+
+proc rf::fail {message} {
+    return -code error -errorcode {RF INPUT} $message
+}
+
+# run folder: first argument, else SIGNOFF_DIR
+proc rf::run_folder {arguments} {
+    if {[llength $arguments]} {
+        set folder [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        fail "no run folder: give it as the first argument or set SIGNOFF_DIR"
+    }
+    if {![file isdirectory $folder]} {
+        fail "run folder $folder does not exist"
+    }
+    return $folder
+}
+
+proc rf::number {field where} {
+    if {[regexp -nocase {^[-+]?(nan|inf)} $field]} {
+        fail "$where: value $field"
+    }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+        fail "$where: garbled field '$field'"
+    }
+    set value [expr {double($field)}]
+    if {abs($value) > 1.7976931348623157e308} {
+        fail "$where: value $field overflows"
+    }
+    return $value
+}
+
+# Reads a wrdata file into rows of numbers. Blank lines are skipped, every
+# other line must hold exactly the given number of fields, and the frequency
+# in the first column must rise strictly.
+proc rf::read_table {path columns} {
+    set name [file tail $path]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $columns} {
+            fail "$name line $number: [llength $fields] of $columns fields"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [number $field "$name line $number"]
+        }
+        if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
+            fail "$name line $number: frequency [lindex $row 0] does not rise"
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        fail "$name holds no data"
+    }
+    return $rows
+}
+
+# complex numbers as {re im}
+proc rf::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc rf::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc rf::conj {a} {
+    lassign $a ar ai
+    list $ar [expr {-$ai}]
+}
+
+proc rf::cabs {a} {
+    lassign $a ar ai
+    expr {hypot($ar, $ai)}
+}
+
+proc rf::db20 {magnitude} {
+    if {$magnitude <= 0} {
+        fail "magnitude $magnitude has no dB value"
+    }
+    expr {20.0 * log10($magnitude)}
+}
+
+# Edwards-Sinsky stability factor
+proc rf::mu {s11 s21 s12 s22} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set denominator [expr {[cabs [csub $s22 [cmul $delta [conj $s11]]]]
+                           + [cabs [cmul $s12 $s21]]}]
+    if {$denominator <= 0} {
+        fail "mu is undefined where S22 - D conj(S11) and S12 S21 both vanish"
+    }
+    expr {(1.0 - [cabs $s11] ** 2) / $denominator}
+}
+
+# Reads ngspice's wrdata of s_1_1 s_2_1 s_1_2 s_2_2. Each vector brings its
+# own frequency column, so a row is {f re im} four times over. Returns rows
+# of {f s11 s21 s12 s22} with each S as {re im}.
+proc rf::read_sparam {path} {
+    set points {}
+    set number 0
+    foreach row [read_table $path 12] {
+        incr number
+        set frequency [lindex $row 0]
+        foreach column {3 6 9} {
+            if {[lindex $row $column] != $frequency} {
+                fail "[file tail $path] point $number: frequency columns disagree"
+            }
+        }
+        lappend points [list $frequency \
+            [lrange $row 1 2] [lrange $row 4 5] [lrange $row 7 8] [lrange $row 10 11]]
+    }
+    return $points
+}
+
+proc rf::at_frequency {points frequency what} {
+    variable slack
+    foreach point $points {
+        if {abs([lindex $point 0] - $frequency) <= $slack * $frequency} {
+            return $point
+        }
+    }
+    fail "$what: no point at [expr {$frequency / 1e9}] GHz"
+}
+
+# points from low to high, both edges included
+proc rf::band {points low high what} {
+    variable slack
+    set inside {}
+    foreach point $points {
+        set frequency [lindex $point 0]
+        if {$frequency >= $low * (1.0 - $slack) && $frequency <= $high * (1.0 + $slack)} {
+            lappend inside $point
+        }
+    }
+    if {![llength $inside]} {
+        fail "$what: no point from [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz"
+    }
+    return $inside
+}
+
+# Returns s11_max_RANGE_db, gain_RANGE_db and mu_min_RANGE as a dict.
+proc rf::sparam_figures {path range} {
+    set what [file tail $path]
+    set points [read_sparam $path]
+
+    set s11_max -Inf
+    foreach point [band $points 0.5e9 3e9 "$what S11 band"] {
+        set s11 [db20 [cabs [lindex $point 1]]]
+        if {$s11 > $s11_max} {
+            set s11_max $s11
+        }
+    }
+
+    set gain [db20 [cabs [lindex [at_frequency $points 2e9 $what] 2]]]
+
+    set mu_min Inf
+    foreach point [band $points 0.1e9 10e9 "$what mu band"] {
+        set mu [mu {*}[lrange $point 1 4]]
+        if {$mu < $mu_min} {
+            set mu_min $mu
+        }
+    }
+
+    dict create s11_max_${range}_db $s11_max gain_${range}_db $gain mu_min_${range} $mu_min
+}
+
+# noise factor of an input-referred noise density in V/sqrt(Hz)
+proc rf::noise_factor {density resistance} {
+    variable boltzmann
+    variable t0
+    expr {$density ** 2 / (4.0 * $boltzmann * $t0 * $resistance)}
+}
+
+proc rf::nf_figure {path resistance} {
+    set what [file tail $path]
+    set point [at_frequency [read_table $path 2] 2e9 $what]
+    set density [lindex $point 1]
+    if {$density <= 0} {
+        fail "$what: noise density $density at 2 GHz is not positive"
+    }
+    set factor [noise_factor $density $resistance]
+
+    # A factor under one means the source resistor's own noise is missing.
+    if {$factor < 0.999} {
+        fail "$what: noise factor [format %.4f $factor] is below one"
+    }
+    expr {10.0 * log10($factor)}
+}
+
+proc rf::print_figures {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.3f" $name $value]
+    }
+}
