@@ -25,12 +25,21 @@ bsource emf 0 v = 6.325m * v(envelope) * sin(2 * pi * 2e9 * time)
 rsource emf rfin 50
 rload rfout 0 50
 
+* step control: each triangle corner is a breakpoint, so the windows get
+* steps of a few ps while the ramp and the settling run at the error limit
+vstep1 step1 0 pulse(0 1 11.499u 25p 25p 0 50p 1260)
+vstep2 step2 0 pulse(0 1 12.599u 25p 25p 0 50p 1260)
+vstep3 step3 0 pulse(0 1 13.699u 25p 25p 0 50p 1260)
+rstep1 step1 0 1k
+rstep2 step2 0 1k
+rstep3 step3 0 1k
+
 xdut rfin rfout gain_hi ibias vdd 0 cavrin
 
 .control
 set num_threads=1
 save v(envelope) v(emf) v(rfout) v(gain_hi) v(xdut.xlna.g)
-tran 20p 13.77u 0 20p
+tran 20p 13.77u 0 5n
 wrdata system.txt v(envelope) v(emf) v(rfout) v(gain_hi) v(xdut.xlna.g)
 .endc
 .end

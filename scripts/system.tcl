@@ -97,23 +97,28 @@ proc system::amplitude {times values start end} {
     expr {2.0 / $span * hypot($inPhase, $quadrature)}
 }
 
-# time from the edge until the gate stays within tolerance of its value at the window start
-proc system::settle {times gate edge windowStart} {
+# Time from the edge until the gate stays within tolerance of its value at
+# the tone onset, the last point before the window with the envelope at zero.
+proc system::settle {times gate envelope edge windowStart} {
     variable tolerance
-    set final ""
-    foreach time $times value $gate {
-        if {$time <= $windowStart} {
+    set onset ""
+    foreach time $times value $gate level $envelope {
+        if {$time > $edge && $time < $windowStart && $level == 0} {
+            set onset $time
             set final $value
         }
     }
+    if {$onset eq ""} {
+        rf::fail "no quiet point between the switch at $edge s and the window"
+    }
     set last $edge
     foreach time $times value $gate {
-        if {$time > $edge && $time <= $windowStart && abs($value - $final) > $tolerance} {
+        if {$time > $edge && $time <= $onset && abs($value - $final) > $tolerance} {
             set last $time
         }
     }
-    if {$last >= $windowStart} {
-        rf::fail "gate not settled by the window at $windowStart s"
+    if {$last >= $onset} {
+        rf::fail "gate not settled by the tone onset at $onset s"
     }
     expr {$last - $edge}
 }
@@ -183,7 +188,7 @@ proc system::figures {path} {
         if {$next eq ""} {
             rf::fail "no window after the switch at $edge s"
         }
-        dict set settle [expr {$rising ? "settle_hi_ns" : "settle_lo_ns"}] [expr {1e9 * [settle $times [dict get $run gate] $edge $next]}]
+        dict set settle [expr {$rising ? "settle_hi_ns" : "settle_lo_ns"}] [expr {1e9 * [settle $times [dict get $run gate] [dict get $run envelope] $edge $next]}]
     }
     if {[dict size $settle] != 2} {
         rf::fail "the range pin did not switch both ways"

@@ -1,0 +1,59 @@
+.subckt lna IN OUT HI HI_B NBIAS VCAS VDD VSS
+
+* input coupling
+* 20 pF, 16 ohm at 0.5 GHz. c1 is the met3 bottom plate, so its 0.14 pF to substrate lands on the core node.
+xcin G IN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 5 kohm, F - 1 near 0.01
+xrdc IN VSS VSS sky130_fd_pr__res_high_po w=1 l=14.2
+
+* gate bias
+* 3.3 kohm, F - 1 near 0.015, 130 ns with cin, cf1 and cc
+xrb NBIAS G VSS sky130_fd_pr__res_high_po w=1 l=8.98
+* 5 pF shorts the diode noise that rb would carry to the gate
+xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* load
+* two 500 ohm halves, 250 ohm with 0.6 V across at tt
+xrl1 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.53
+xrl2 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.53
+
+* feedback
+* cf1 and cf2 both block dc, so the network and the range switch sit at vss. at the gate dc level
+* the switch saw only 0.75 V of drive at ss_cold and stayed off.
+* 15 pF each with the bottom plates on fgate and out, because below 10 pF mu drops under 1 near 0.1 GHz
+xcf1 G FGATE sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+xcf2 F OUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+* 2 kohm, F - 1 near 0.025. at 5 kohm the gate bias rings for over 1 us after a range change.
+xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
+* 500 ohm for 18.5 dB at 2 GHz
+xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+* 20 fF holds the input resistance near 60 ohm at 3 GHz, where the output pole lifts it
+xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 225 ohm, 160 ohm with rf and the switch in the low range
+xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=2.68
+
+xcore G OUT P F GATE3 PGATE PGRF NBIAS HI HI_B VCAS VDD VSS lna_core
+
+* reuse gate
+* 4 pF from g, bottom plate on pgrf
+xcc G PGRF sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 5 kohm, 20 ns with cc
+xrbp PGATE PGRF VSS sky130_fd_pr__res_high_po w=1 l=14.2
+
+* bias decoupling
+* 10 pF keeps the cascode gate quiet up to 10 GHz
+xcvcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* 2 pF each
+xcg3 GATE3 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcpg VDD PGATE sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* supply decoupling
+* 20 pF
+xcvdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 1 nH of package rings with the decoupling near 1.1 GHz. the 7 ohm, 20 pF branch takes the supply
+* impedance peak from 61 to 14 ohm.
+xrdamp1 VDD DAMP VSS sky130_fd_pr__res_high_po w=40 l=0.5
+xrdamp2 VDD DAMP VSS sky130_fd_pr__res_high_po w=40 l=0.5
+xcdamp DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+.ends
