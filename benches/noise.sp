@@ -13,10 +13,11 @@ rbias vdd ibias 1meg
 vgain gain 0 {vdd}
 rgain gain gain_hi 1k
 
-* ngspice takes instance temperatures in Celsius: 16.85 C is the 290 K of the
-* noise figure definition. The load is noiseless so only the IP is counted.
+* The source resistor must be at 290 K. ngspice 45 adds 27 C to a resistor's
+* instance temp whatever the circuit temperature, so temp=-10.15 gives 16.85 C
+* (tests/noise_source.test holds this line to it). The load is noiseless.
 vsource source 0 dc 0 ac 1
-rsource source rfin 50 temp=16.85
+rsource source rfin 50 temp=-10.15
 rload rfout 0 50 noisy=0
 
 xdut rfin rfout gain_hi ibias vdd 0 cavrin

@@ -56,4 +56,12 @@ xrdamp1 VDD DAMP VSS sky130_fd_pr__res_high_po w=40 l=0.5
 xrdamp2 VDD DAMP VSS sky130_fd_pr__res_high_po w=40 l=0.5
 xcdamp DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
+* mim bottom plates
+* The kit's MIM model has no bottom-plate capacitance and lna is never drawn, so the
+* met3 plate to substrate is estimated here at 14 aF/um2 of plate area.
+cbpcin IN VSS 140f
+cbpcf1 FGATE VSS 105f
+cbpcf2 OUT VSS 105f
+cbpcc PGRF VSS 28f
+
 .ends

@@ -76,7 +76,7 @@ xm1_69 D G VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 
 xm1_70 D G VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * current reuse
-* 28 units take 2.7 mA that rl has no headroom for, and their gm adds to m1 because the gate
+* 34 units take 2.7 mA that rl has no headroom for, and their gm adds to m1 because the gate
 * follows g through cc. l=0.2 holds the mirror within 8 % over vsd.
 xmp_1 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xmp_2 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
@@ -106,11 +106,20 @@ xmp_25 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.2
 xmp_26 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xmp_27 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xmp_28 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp_29 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp_30 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp_31 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp_32 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp_33 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp_34 D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * reuse bias reference
-* 100 uA copy of the bias diode
-xmpn PGATE NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* one unit of the reuse device, 1:28
+* 100 uA copy of the bias diode, cascoded like m1 so the reuse current follows the m1 current over
+* corners. without the cascode the drop across rl spread from 0.26 to 0.89 V.
+xmpn PREFN NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* at the main cascode density
+xmpk PGATE VCAS PREFN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one unit of the reuse device, 1:34
 xmpd PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * main cascode

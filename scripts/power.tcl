@@ -1,42 +1,20 @@
-# prints power_mw, the larger supply power of the two ranges, from power.txt
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
-proc readPowers {path} {
-    if {![file readable $path]} {
-        error "no power file: $path"
+if {[catch {
+    if {[llength $argv] > 1} {
+        rf::fail "usage: power.tcl ?run_folder?"
     }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set powers [dict create]
-    foreach line $lines {
-        if {[llength $line] != 2} {
-            error "unreadable line in $path: $line"
-        }
-        lassign $line name value
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "not a number in $path: $line"
-        }
-        dict set powers $name $value
-    }
-    foreach name {power_hi_mw power_lo_mw} {
-        if {![dict exists $powers $name]} {
-            error "$name missing from $path"
+    set powers [rf::read_named [file join [rf::run_folder $argv] power.txt]]
+    foreach range {hi lo} {
+        if {![dict exists $powers power_${range}_mw]} {
+            rf::fail "power.txt has no power_${range}_mw"
         }
     }
-    return $powers
+    set figures [dict create power_mw [tcl::mathfunc::max [dict get $powers power_hi_mw] [dict get $powers power_lo_mw]]]
+} message]} {
+    puts stderr "power: $message"
+    exit 1
 }
 
-proc largerPower {powers} {
-    set high [dict get $powers power_hi_mw]
-    set low [dict get $powers power_lo_mw]
-    return [expr {$high > $low ? $high : $low}]
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set folder [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
-    if {[catch {readPowers [file join $folder power.txt]} powers]} {
-        puts stderr "power: $powers"
-        exit 1
-    }
-    puts "power_mw = [format %.4g [largerPower $powers]]"
-}
+rf::print_figures $figures

@@ -213,6 +213,39 @@ proc rf::nf_figure {path resistance} {
     expr {10.0 * log10($factor)}
 }
 
+# Reads lines of a name and a number into a dict. Names must not repeat.
+proc rf::read_named {path} {
+    set name [file tail $path]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set values [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            fail "$name line $number: [llength $fields] of 2 fields"
+        }
+        lassign $fields key field
+        if {[dict exists $values $key]} {
+            fail "$name line $number: $key given twice"
+        }
+        dict set values $key [number $field "$name line $number"]
+    }
+    if {![dict size $values]} {
+        fail "$name holds no data"
+    }
+    return $values
+}
+
 proc rf::print_figures {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.3f" $name $value]

@@ -11,11 +11,11 @@ proc runPower {folder} {
 
 test power-hi-larger {the high range is the larger} -body {
     runPower [file join $cases power_hi_larger]
-} -result {0 {power_mw = 19.5}}
+} -result {0 {power_mw = 19.500}}
 
 test power-lo-larger {the low range is the larger} -body {
     runPower [file join $cases power_lo_larger]
-} -result {0 {power_mw = 19.5}}
+} -result {0 {power_mw = 19.500}}
 
 test power-garbled {a garbled value fails} -body {
     lindex [runPower [file join $cases power_garbled]] 0

@@ -123,6 +123,13 @@ namespace eval ::rftest {
         } -result {ok ok}
     }
 
+    # least headroom of 120 mV, first and last in the file
+    foreach order {first last} {
+        test sparam-headroom-$order "least headroom is the $order line" -body {
+            within [figures sparam rf_worst_$order] headroom_min_mv 120.0 0.001
+        } -result ok
+    }
+
     # S11 = S22 = j0.5 gives 1.5 and S11 = S22 = 0.5 gives 1.0, with
     # S12 = S21 = 0.5. A lost conjugate or a wrong sign in D moves both.
     test sparam-mu-reflect {mu with reflection at both ports} -body {
@@ -133,7 +140,7 @@ namespace eval ::rftest {
 
     # broken inputs
 
-    foreach folder {missing garbled short no_2ghz nan unordered} {
+    foreach folder {missing garbled short no_2ghz nan unordered no_headroom headroom_garbled} {
         test sparam-refuses-$folder "sparam fails on the $folder case" -body {
             refused sparam rf_$folder
         } -result refused
