@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each note records a design failure met while building the first cut, its
+cause and the fix. Figures are from the schematic at the corner named.
+
+Amplifier
+---------
+
+Gain too low for the headroom
+   The input device reaches a gm/Id of only 10.5 at the bias density of
+   20 uA/um, so gm RL near 11 needed 1.05 V across RL at tt and 1.2 V at
+   ss_cold. A current-reuse PMOS (34 units of 5/0.2 um, gate following g
+   through a 4 pF capacitor) now carries about 2.7 mA from VDD into the
+   cascode node, and its gm adds to that of M1. RL is 250 ohm and the drop
+   across it is at most 0.82 V over corners.
+
+Cascode node loss
+   The intrinsic gain of M1 at L = 0.15 um is about 13, which cost 2 dB at
+   the cascode node. The reuse gm, RL of 250 ohm and Rf of 520 ohm restore it.
+
+Input device noise
+   M1 contributes F - 1 of about 0.8 against the 0.4 budgeted, because of the
+   kit's excess channel noise and a 1/f share of 10 % still present at 2 GHz.
+   The reuse device and the full current budget recover part of it.
+
+Model binning of multi-finger devices
+   The kit bins a device with nf on its total width. One w=350 nf=70 input
+   device fell in another bin than the 5 um bias diode and mirrored 12 % high
+   at tt and 23 % low at ff_cold, and the buffer sink drew 5.6 mA in place of
+   5 mA. Every mirrored device (M1, the reuse PMOS, the follower and the sink)
+   is now built from separate nf=1 instances of the 5 um unit.
+
+Range switch with no drive
+   With Msw at the gate DC level (0.87 V) it had 0.75 V of gate drive at
+   ss_cold and stayed off, and even an LVT device gave 200 ohm. The feedback
+   capacitor is split in two (Cf1 on the gate side, Cf2 on the output side)
+   and the network between them is held at VSS by 2 kohm, so Msw switches at
+   0 V and is 12 ohm on at ss_cold.
+
+PMOS mirror error
+   An L = 0.15 um PMOS mirror erred by 32 to 55 % with Vsd. L = 0.2 um brings
+   it to 3 to 11 %, and the reuse reference is cascoded with VCAS like M1, which
+   narrowed the spread of the drop across RL from 0.26 to 0.89 V to 0.39 to
+   0.82 V.
+
+Low-frequency stability
+   With feedback capacitors of 10 pF or less, mu fell to 0.86 near 0.1 GHz in
+   the low range. Cf1 and Cf2 are 15 pF.
+
+Gate bias ringing
+   With 5 kohm holding the feedback network at VSS the gate bias rang for over
+   1 us after a range change. 2 kohm fixed it.
+
+Package resonance
+   The 1 nH package inductance rang with the 20 pF decoupling at 61 ohm near
+   1.1 GHz. A damping branch of 7 ohm and 20 pF brings the peak to 14 ohm.
+
+Input resistance at 3 GHz
+   The output pole raised Rin to 70 ohm at 3 GHz. 20 fF across Rf brings it
+   to 59 ohm.
+
+Low-range current
+   With 73 input fingers the low-range supply current was 5.72 mA. 70 fingers
+   give 5.48 mA.
+
+MIM bottom plates
+   The kit's MIM model carries no bottom-plate capacitance, and lna is never
+   drawn, so extraction will not add it either. Estimated plates (14 aF/um2)
+   are now in lna. They cost 0.3 dB of gain, about 0.2 dB of NF and 140 fF on
+   the core node, which moved the worst high-range S11 from -17.7 to -10.6 dB
+   at tt before the pi network was retuned.
+
+Output buffer
+-------------
+
+Coupling loss
+   With a 0.8 pF coupling capacitor the buffer gain was -5.5 dB. 1.8 pF gives
+   -4.6 dB for 16 fF more load on the LNA output.
+
+Negative input resistance
+   The follower showed -5 to -7 ohm in series with its input from 2 to 10 GHz
+   into the 50 ohm port (|S11| up to 1.04). A 20 ohm gate resistor removed it
+   at no cost in gain.
+
+Sink gate coupling
+   With 1.8 pF on the sink gate, -31 dB of the output swing reached that gate.
+   3.6 pF brings it to -36 dB.
+
+Buffer gate bias
+   The follower and sink replicas each need 0.81 V at 20 uA/um, so the
+   replica stack wants 1.72 V at tt and 1.86 V at ss_cold. Its PMOS feed
+   enters triode and BBIAS settles at 1.57 to 1.64 V. The buffer works there
+   (-4.5 dB and 4.5 mA at ss_cold), because its headroom holds down to
+   1.05 V.
+
+Benches and measurement
+-----------------------
+
+System transient too slow
+   The first system bench limited every step to 20 ps over 13.8 us and did not
+   finish at tt within 10 minutes. The tone windows now take their step from
+   three triangle sources whose corners are breakpoints, and the ramp and the
+   settling run at the error limit. The run takes about 11 s at tt with the
+   same gain to 0.001 dB as with steps of half the size.
+
+Settling read into the tone
+   The settling time first read 1000.7 ns in both directions, because the
+   tone's first cycles moved the gate before the window that was taken as
+   settled. Settling is now judged up to the last point before the tone
+   starts.
+
+Noise source temperature
+   ngspice 45 adds 27 C to a resistor's instance temp whatever the circuit
+   temperature, so the source resistor with temp=16.85 ran at 317 K and a bare
+   50 ohm source read F = 1.093. The noise bench now gives temp=-10.15, and a
+   test holds the bench's own source line to 0 dB at -40, 27 and 85 C.

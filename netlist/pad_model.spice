@@ -1,0 +1,3 @@
+.subckt pad_model PAD VSS
+cpad PAD VSS 100f
+.ends pad_model

@@ -1,0 +1,8 @@
+.subckt esd_pad_pair IO VDD VSS
+xdp1 IO VDD sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=99
+xdn1 VSS IO sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=180
+.ends esd_pad_pair
+.subckt esd_core_pair IO VDD VSS
+xdp2 IO VDD sky130_fd_pr__diode_pd2nw_05v5 area=10 perim=60
+xdn2 VSS IO sky130_fd_pr__diode_pw2nd_05v5 area=5 perim=60
+.ends esd_core_pair
