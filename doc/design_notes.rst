@@ -71,6 +71,69 @@ MIM bottom plates
    the core node, which moved the worst high-range S11 from -17.7 to -10.6 dB
    at tt before the pi network was retuned.
 
+Protection and clamp
+--------------------
+
+Pi section centre
+   With a lossless 70 ohm line, landing S11 exactly at the centre of the
+   chart needs equal shunt capacitance at both ends, about 550 fF at the pad
+   against its 350 fF budget. The line delay (44 ps) was set for the least
+   S11 at 2 GHz instead, which reads -29.8 dB (reflection -0.029 + 0.015j)
+   against a 50 ohm load with 0.45 pF.
+
+Input resistance at the top of the band
+   With the real LNA in place of the 50 ohm and 0.45 pF model the worst
+   high-range S11 is -10.6 dB near 2.9 GHz at tt, where the LNA input
+   resistance falls. Line delays from 38 to 48 ps gave -9.8 to -11.0 dB, so
+   the fix lies in the LNA. This misses the -12 dB budget and meets the
+   -8 dB limit at tt.
+
+ESD path resistance
+   At the kit's high-end contact resistance the diode contacts alone add 0.55
+   to 0.75 ohm for a diode of the planned capacitance, so the modelled path
+   is 1.37 ohm in PS and 1.60 ohm in ND against the 0.35 ohm budget. Meeting
+   it would take several times the diode area and break the capacitance and
+   S11 budgets. The gate still peaks at 2.97 V or less, because the core pair
+   and the line keep most of the drop off the gate. Well spreading under high
+   injection is not modelled, so the legs of esd_bus are a lower bound.
+
+Clamp turn-on
+   The clamp gate is 0.78 V below VDD 0.4 ns after the zap edge at ss and
+   -40 C, against the 0.3 V budget, and comes within 0.3 V at 0.48 ns. The
+   IP's VDD node carries about 40 pF and reaches the driver threshold only at
+   0.36 ns. A wider or regular-Vt driver PMOS changed it by 0.02 V, and a
+   lower-Vt driver breaks the supply-ramp budget. The rail peaks at 1.81 V.
+
+Clamp release
+   A clamp whose trigger time constant is 100 times too short lets go after
+   about 14 ns. The rail then charges to 9.7 V at tt while the gate behind
+   Cin and RB reads only 3.2 V, so esd_ps alone would pass it. The project
+   row esd_rail_ps holds the rail to 3.6 V.
+
+Solver stall in the ESD transient
+   The kit diodes have a near-zero series resistance, which leaves tens of
+   microamps and tenths of a millivolt of solver noise on their terminals.
+   At default tolerances this stalled the time step once the zap current had
+   decayed, and a run on the whole IP was unfinished after 15 minutes. The
+   ESD decks set abstol=3e-5 and vntol=3e-4 and allow steps of up to 2 ns
+   after the edge. On the stand-in amplifier the figures moved by less than
+   6 mV against default settings.
+
+Simulation time of the finger arrays
+   Separate nf=1 instances of every finger (70 for M1, 34 for the reuse
+   device, 50 each in the buffer) made a 100 ns ESD run take 145 s. Each
+   array is now one kit device with m and mult, which the kit's mismatch
+   model scales by 1/sqrt(mult), and gives the same S21 and S11 to 0.001 dB.
+
+Low-range gain over corners
+   The first whole-IP sign-off run put the low-range S21 at 3.43 dB at
+   ss_cold (limit 3 dB) and -1.46 dB at ff_hot, with 1.53 dB at tt, and the
+   transient low-range gain at 3.14 dB at ss_cold. Rp of 225 ohm left the
+   range about 1.5 dB above its centre. Three values of Rp were run at every
+   corner (sparam, schematic): 225 ohm gave -1.46 to 3.43 dB, about 190 ohm
+   gave -2.09 to 2.86 dB and about 170 ohm gave -2.54 to 2.45 dB. About
+   180 ohm (l = 2.13 um) gives -2.31 to 2.66 dB with 0.72 dB at tt.
+
 Output buffer
 -------------
 

@@ -29,8 +29,8 @@ xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
 xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 * 20 fF holds the input resistance near 60 ohm at 3 GHz, where the output pole lifts it
 xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* 225 ohm, 160 ohm with rf and the switch in the low range
-xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=2.68
+* about 180 ohm, 135 ohm with rf and the switch; centres the low range over corners
+xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=2.13
 
 xcore G OUT P F GATE3 PGATE PGRF NBIAS HI HI_B VCAS VDD VSS lna_core
 
