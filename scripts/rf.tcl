@@ -39,11 +39,8 @@ proc rf::number {field where} {
     return $value
 }
 
-# Reads a wrdata file into rows of numbers. Blank lines are skipped, every
-# other line must hold exactly the given number of fields, and the frequency
-# in the first column must rise strictly.
-proc rf::read_table {path columns} {
-    set name [file tail $path]
+# Reads a text file into {line_number fields} pairs, blank lines left out.
+proc rf::read_lines {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -51,14 +48,28 @@ proc rf::read_table {path columns} {
     set text [read $channel]
     close $channel
 
-    set rows {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
+        if {[llength $fields]} {
+            lappend lines [list $number $fields]
         }
+    }
+    if {![llength $lines]} {
+        fail "[file tail $path] holds no data"
+    }
+    return $lines
+}
+
+# Reads a wrdata file into rows of numbers. Every line must hold exactly the
+# given number of fields, and the first column must rise strictly.
+proc rf::read_table {path columns} {
+    set name [file tail $path]
+    set rows {}
+    foreach line [read_lines $path] {
+        lassign $line number fields
         if {[llength $fields] != $columns} {
             fail "$name line $number: [llength $fields] of $columns fields"
         }
@@ -70,9 +81,6 @@ proc rf::read_table {path columns} {
             fail "$name line $number: frequency [lindex $row 0] does not rise"
         }
         lappend rows $row
-    }
-    if {![llength $rows]} {
-        fail "$name holds no data"
     }
     return $rows
 }
@@ -216,21 +224,9 @@ proc rf::nf_figure {path resistance} {
 # Reads lines of a name and a number into a dict. Names must not repeat.
 proc rf::read_named {path} {
     set name [file tail $path]
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set values [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
+    foreach line [read_lines $path] {
+        lassign $line number fields
         if {[llength $fields] != 2} {
             fail "$name line $number: [llength $fields] of 2 fields"
         }
@@ -239,9 +235,6 @@ proc rf::read_named {path} {
             fail "$name line $number: $key given twice"
         }
         dict set values $key [number $field "$name line $number"]
-    }
-    if {![dict size $values]} {
-        fail "$name holds no data"
     }
     return $values
 }

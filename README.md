@@ -66,7 +66,7 @@ The transient gains read 0.2 to 0.3 dB under S21 at the same corner.
 
 The whole sign-off run takes about 20 s on 8 cores, and the system bench
 2.6 s at tt. `.ci/run` on a clean clone, package installation included,
-took CI_TIME.
+took 33 s, of which the sign-off run was about 20 s.
 
 Open items, each with its reason, are in `signoff/pending`. The design review
 cases and where each stands are in `doc/design_review.rst`, and the design
