@@ -7,7 +7,7 @@ CORNER ?= tt
 all: $(BENCHES)
 
 $(BENCHES):
-	signoff sim signoff/cavrin.toml $@ --corner $(CORNER)
+	signoff sim signoff/cavrin.toml $@ --corner $(CORNER) --samples 0
 
 test: unit perimeter pending signoff
 

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each note records a design failure met while building the first cut, its
-cause and the fix. Figures are from the schematic at the corner named.
+cause and the fix. Every figure is from the schematic. Where a note names the
+sign-off run it is `signoff run signoff/cavrin.toml` on the whole IP; the
+other figures come from block runs made while designing, with the block in a
+testbench of its own at tt unless a corner is named, which are not part of CI.
 
 Amplifier
 ---------
