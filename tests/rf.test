@@ -140,9 +140,26 @@ namespace eval ::rftest {
 
     # broken inputs
 
-    foreach folder {missing garbled short no_2ghz nan unordered no_headroom headroom_garbled} {
+    foreach folder {missing garbled short no_2ghz nan unordered} {
         test sparam-refuses-$folder "sparam fails on the $folder case" -body {
             refused sparam rf_$folder
+        } -result refused
+    }
+
+    # the pad's own S-parameters beside a missing or a garbled headroom file
+    foreach {case headroom} {no_headroom "" headroom_garbled "m1_hi 0.25\nm2_hi 0.5 0.4"} {
+        test sparam-refuses-$case "sparam fails on the $case case" -setup {
+            set folder [::tcltest::makeDirectory rf_$case]
+            foreach range {hi lo} {
+                file copy -force [file join $cases rf_pad sparam_$range.txt] $folder
+            }
+            if {$headroom ne ""} {
+                ::tcltest::makeFile $headroom headroom.txt $folder
+            }
+        } -body {
+            refused sparam $folder
+        } -cleanup {
+            file delete -force $folder
         } -result refused
     }
 
