@@ -1,7 +1,7 @@
 rail clamp alone, 10 us supply ramp and leakage
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
-xdut vdd 0 rail_clamp
+xdut vdd 0 gate rail_clamp
 
 .control
 set num_threads=1

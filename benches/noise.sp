@@ -3,7 +3,6 @@ CAVRIN noise figure at 2 GHz in the high range
 .include ../netlist/lna.spice
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
-.include ../netlist/esd_bus.spice
 
 vsupply supply 0 {vdd}
 rpackage supply package 0.2
@@ -13,9 +12,10 @@ rbias vdd ibias 1meg
 vgain gain 0 {vdd}
 rgain gain gain_hi 1k
 
-* The source resistor must be at 290 K. ngspice 45 adds 27 C to a resistor's
-* instance temp whatever the circuit temperature, so temp=-10.15 gives 16.85 C
-* (tests/noise_source.test holds this line to it). The load is noiseless.
+* The source resistor must be at 290 K. ngspice offsets a resistor's instance temp by
+* TNOM (27 C, which no option here changes), whatever the circuit temperature, so
+* temp=-10.15 gives 16.85 C (tests/noise_source.test holds this line to it). The load is
+* noiseless.
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 temp=-10.15
 rload rfout 0 50 noisy=0

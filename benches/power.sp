@@ -3,7 +3,6 @@ CAVRIN supply power after a 10 us supply ramp, each range
 .include ../netlist/lna.spice
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
-.include ../netlist/esd_bus.spice
 
 * 10 us supply ramp through the package
 vsupply supply 0 pwl(0 0 10u {vdd})

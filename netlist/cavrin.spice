@@ -2,14 +2,14 @@
 
 * protection
 xpad RFIN VSS pad_model
-xesdp RFIN vddp vssp esd_pad_pair
 xline RFIN core VSS line70
-xesdc core vddc vssc esd_core_pair
-xbus VDD VSS vddp vssp vddc vssc esd_bus
-xclamp VDD VSS rail_clamp
+
+* drawn core
+xcore RFIN core g d out p f gate3 pgate pgrf nbias hi hi_b vcas clampg vddp vssp vddc vssc
++ VDD VSS cavrin_core
 
 * amplifier and buffer
-xlna core out hi hi_b nbias vcas VDD VSS lna
+xlna core g out p f gate3 pgate pgrf nbias vcas VDD VSS lna
 xbuf out RFOUT nbias bbias VDD VSS outbuf
 xbias IBIAS nbias vcas bbias VDD VSS bias
 xrng GAIN_HI hi hi_b VDD VSS range_buf

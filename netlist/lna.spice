@@ -1,14 +1,14 @@
-.subckt lna IN OUT HI HI_B NBIAS VCAS VDD VSS
+.subckt lna IN G OUT P F GATE3 PGATE PGRF NBIAS VCAS VDD VSS
 
 * input coupling
 * 20 pF, 16 ohm at 0.5 GHz. c1 is the met3 bottom plate, so its 0.14 pF to substrate lands on the core node.
-xcin G IN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcin GM IN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * 5 kohm, F - 1 near 0.01
 xrdc IN VSS VSS sky130_fd_pr__res_high_po w=1 l=14.2
 
 * gate bias
 * 3.3 kohm, F - 1 near 0.015, 130 ns with cin, cf1 and cc
-xrb NBIAS G VSS sky130_fd_pr__res_high_po w=1 l=8.98
+xrb NBIAS GM VSS sky130_fd_pr__res_high_po w=1 l=8.98
 * 5 pF shorts the diode noise that rb would carry to the gate
 xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -21,7 +21,7 @@ xrl2 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.53
 * cf1 and cf2 both block dc, so the network and the range switch sit at vss. at the gate dc level
 * the switch saw only 0.75 V of drive at ss_cold and stayed off.
 * 15 pF each with the bottom plates on fgate and out, because below 10 pF mu drops under 1 near 0.1 GHz
-xcf1 G FGATE sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+xcf1 GM FGATE sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 xcf2 F OUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 * 2 kohm, F - 1 near 0.025. at 5 kohm the gate bias rings for over 1 us after a range change.
 xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
@@ -32,11 +32,14 @@ xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * about 180 ohm, 135 ohm with rf and the switch; centres the low range over corners
 xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=2.13
 
-xcore G OUT P F GATE3 PGATE PGRF NBIAS HI HI_B VCAS VDD VSS lna_core
+* input gate resistance
+* the kit's MOS model has no gate resistor and the extraction is capacitance only, so the
+* poly of the drawn M1 fingers, each contacted at one end, is estimated here
+rgate GM G 10
 
 * reuse gate
 * 4 pF from g, bottom plate on pgrf
-xcc G PGRF sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcc GM PGRF sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * 5 kohm, 20 ns with cc
 xrbp PGATE PGRF VSS sky130_fd_pr__res_high_po w=1 l=14.2
 

@@ -172,20 +172,28 @@ proc rf::band {points low high what} {
     return $inside
 }
 
-# Returns s11_max_RANGE_db, gain_RANGE_db and mu_min_RANGE as a dict.
+# Returns s11_max_RANGE_db, s22_max_RANGE_db, gain_RANGE_db, mu_min_RANGE and S11 at
+# 2 GHz (s11_2ghz_RANGE_db, and its real and imaginary parts) as a dict.
 proc rf::sparam_figures {path range} {
     set what [file tail $path]
     set points [read_sparam $path]
 
     set s11_max -Inf
+    set s22_max -Inf
     foreach point [band $points 0.5e9 3e9 "$what S11 band"] {
         set s11 [db20 [cabs [lindex $point 1]]]
         if {$s11 > $s11_max} {
             set s11_max $s11
         }
+        set s22 [db20 [cabs [lindex $point 4]]]
+        if {$s22 > $s22_max} {
+            set s22_max $s22
+        }
     }
 
-    set gain [db20 [cabs [lindex [at_frequency $points 2e9 $what] 2]]]
+    set centre [at_frequency $points 2e9 $what]
+    set gain [db20 [cabs [lindex $centre 2]]]
+    lassign [lindex $centre 1] s11_re s11_im
 
     set mu_min Inf
     foreach point [band $points 0.1e9 10e9 "$what mu band"] {
@@ -195,7 +203,10 @@ proc rf::sparam_figures {path range} {
         }
     }
 
-    dict create s11_max_${range}_db $s11_max gain_${range}_db $gain mu_min_${range} $mu_min
+    dict create s11_max_${range}_db $s11_max s22_max_${range}_db $s22_max \
+        gain_${range}_db $gain mu_min_${range} $mu_min \
+        s11_2ghz_${range}_db [db20 [cabs [lindex $centre 1]]] \
+        s11_2ghz_${range}_re $s11_re s11_2ghz_${range}_im $s11_im
 }
 
 # noise factor of an input-referred noise density in V/sqrt(Hz)

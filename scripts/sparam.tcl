@@ -8,8 +8,7 @@ if {[catch {
     set folder [rf::run_folder $argv]
     set figures [dict merge \
         [rf::sparam_figures [file join $folder sparam_hi.txt] hi] \
-        [rf::sparam_figures [file join $folder sparam_lo.txt] lo] \
-        [dict create headroom_min_mv [expr {1e3 * [tcl::mathfunc::min {*}[dict values [rf::read_named [file join $folder headroom.txt]]]]}]]]
+        [rf::sparam_figures [file join $folder sparam_lo.txt] lo]]
 } message]} {
     puts stderr "sparam: $message"
     exit 1

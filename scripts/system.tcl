@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval system {
     variable frequency 2e9
 
-    # gate within this of its value at the window start counts as settled
+    # gate within this of its settled value counts as settled
     variable tolerance 1e-3
 }
 
@@ -67,16 +67,16 @@ proc system::mean {times values start end} {
     expr {$sum / $count}
 }
 
-# Amplitude at the tone frequency over the whole cycles from start, by
+# Amplitude at harmonic of the tone frequency over the whole cycles from start, by
 # trapezoidal integration against sine and cosine on the simulator's own steps.
-proc system::amplitude {times values start end} {
+proc system::amplitude {times values start end {harmonic 1}} {
     variable frequency
     set cycles [expr {int(floor(($end - $start) * $frequency + 1e-9))}]
     if {$cycles < 10} {
         rf::fail "window from $start s holds $cycles whole cycles"
     }
     set stop [expr {$start + $cycles / $frequency}]
-    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set omega [expr {2.0 * acos(-1) * $frequency * $harmonic}]
     set inPhase 0.0
     set quadrature 0.0
     set lastTime ""
@@ -97,15 +97,17 @@ proc system::amplitude {times values start end} {
     expr {2.0 / $span * hypot($inPhase, $quadrature)}
 }
 
-# Time from the edge until the gate stays within tolerance of its value at
-# the tone onset, the last point before the window with the envelope at zero.
-proc system::settle {times gate envelope edge windowStart} {
+# Time from the edge until the gate stays within tolerance of its settled value, the
+# mean over the next tone window, judged up to the tone onset (the last point before
+# the window with the envelope at zero).
+proc system::settle {times gate envelope edge window} {
     variable tolerance
+    lassign $window windowStart windowEnd
+    set final [mean $times $gate $windowStart $windowEnd]
     set onset ""
-    foreach time $times value $gate level $envelope {
+    foreach time $times level $envelope {
         if {$time > $edge && $time < $windowStart && $level == 0} {
             set onset $time
-            set final $value
         }
     }
     if {$onset eq ""} {
@@ -149,6 +151,7 @@ proc system::figures {path} {
 
     set high {}
     set low {}
+    set harmonics {}
     set windows [windows $times [dict get $run envelope]]
     if {[llength $windows] != 3} {
         rf::fail "[llength $windows] tone windows where three were expected"
@@ -159,7 +162,10 @@ proc system::figures {path} {
         if {$source <= 0} {
             rf::fail "no tone at the source in the window from $start s"
         }
-        set decibels [rf::db20 [expr {2.0 * [amplitude $times [dict get $run out] $start $end] / $source}]]
+        set fundamental [amplitude $times [dict get $run out] $start $end]
+        set decibels [rf::db20 [expr {2.0 * $fundamental / $source}]]
+        set third [amplitude $times [dict get $run out] $start $end 3]
+        lappend harmonics [expr {$third > 0 ? [rf::db20 [expr {$third / $fundamental}]] : -300.0}]
         if {[mean $times $gain $start $end] >= $half} {
             lappend high $decibels
         } else {
@@ -181,7 +187,7 @@ proc system::figures {path} {
         set next ""
         foreach window $windows {
             if {[lindex $window 0] > $edge} {
-                set next [lindex $window 0]
+                set next $window
                 break
             }
         }
@@ -196,7 +202,8 @@ proc system::figures {path} {
 
     dict create gain_hi_db [tcl::mathfunc::min {*}$high] gain_lo_db [lindex $low 0] \
         settle_hi_ns [dict get $settle settle_hi_ns] settle_lo_ns [dict get $settle settle_lo_ns] \
-        settle_ns [tcl::mathfunc::max {*}[dict values $settle]]
+        settle_ns [tcl::mathfunc::max {*}[dict values $settle]] \
+        harmonic3_dbc [tcl::mathfunc::max {*}$harmonics]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

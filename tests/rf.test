@@ -125,10 +125,28 @@ namespace eval ::rftest {
 
     # least headroom of 120 mV, first and last in the file
     foreach order {first last} {
-        test sparam-headroom-$order "least headroom is the $order line" -body {
-            within [figures sparam rf_worst_$order] headroom_min_mv 120.0 0.001
+        test headroom-$order "least headroom is the $order line" -body {
+            within [figures headroom rf_worst_$order] headroom_min_mv 120.0 0.001
         } -result ok
+
+        # S22 of 0.3 and 0.25 at one band edge, none outside the band
+        test sparam-s22-worst-$order "worst S22 is the $order point of the band" -body {
+            set figures [figures sparam rf_worst_$order]
+            list [within $figures s22_max_hi_db -10.458 0.001] \
+                [within $figures s22_max_lo_db -12.041 0.001]
+        } -result {ok ok}
     }
+
+    # S11 at 2 GHz: 0.2 at 170 degrees, and 0.1 at 160 degrees
+    test sparam-s11-centre {S11 at 2 GHz with its real and imaginary parts} -body {
+        set figures [figures sparam rf_worst_first]
+        list [within $figures s11_2ghz_hi_db -13.979 0.001] \
+            [within $figures s11_2ghz_hi_re -0.197 0.001] \
+            [within $figures s11_2ghz_hi_im 0.035 0.001] \
+            [within $figures s11_2ghz_lo_db -20.0 0.001] \
+            [within $figures s11_2ghz_lo_re -0.094 0.001] \
+            [within $figures s11_2ghz_lo_im 0.034 0.001]
+    } -result {ok ok ok ok ok ok}
 
     # S11 = S22 = j0.5 gives 1.5 and S11 = S22 = 0.5 gives 1.0, with
     # S12 = S21 = 0.5. A lost conjugate or a wrong sign in D moves both.
@@ -146,18 +164,15 @@ namespace eval ::rftest {
         } -result refused
     }
 
-    # the pad's own S-parameters beside a missing or a garbled headroom file
+    # a missing or a garbled headroom file
     foreach {case headroom} {no_headroom "" headroom_garbled "m1_hi 0.25\nm2_hi 0.5 0.4"} {
-        test sparam-refuses-$case "sparam fails on the $case case" -setup {
+        test headroom-refuses-$case "headroom fails on the $case case" -setup {
             set folder [::tcltest::makeDirectory rf_$case]
-            foreach range {hi lo} {
-                file copy -force [file join $cases rf_pad sparam_$range.txt] $folder
-            }
             if {$headroom ne ""} {
                 ::tcltest::makeFile $headroom headroom.txt $folder
             }
         } -body {
-            refused sparam $folder
+            refused headroom $folder
         } -cleanup {
             file delete -force $folder
         } -result refused

@@ -1,7 +1,8 @@
 # writes a synthetic system.txt: three tone windows, two range switches and a
-# gate that settles exponentially after each switch
+# gate that settles exponentially after each switch; third is the output's third
+# harmonic as a share of its fundamental
 
-proc writeSystemCase {path amplitudes tauLow tauHigh {windowCount 3}} {
+proc writeSystemCase {path amplitudes tauLow tauHigh {windowCount 3} {third 0.0}} {
     set pi [expr {acos(-1)}]
     set frequency 2e9
     set starts {1.0e-6 2.1e-6 3.2e-6}
@@ -23,7 +24,7 @@ proc writeSystemCase {path amplitudes tauLow tauHigh {windowCount 3}} {
             }
         }
         set emf [expr {1e-3 * $envelope * sin(2 * $pi * $frequency * $time)}]
-        set out [expr {$amplitude * sin(2 * $pi * $frequency * $time + 2.1)}]
+        set out [expr {$amplitude * (sin(2 * $pi * $frequency * $time + 2.1) + $third * sin(6 * $pi * $frequency * $time + 0.4))}]
         set gain [expr {$time < 0.1e-6 ? 1.8 * $time / 0.1e-6 : (($time >= $switchLow && $time < $switchHigh) ? 0.0 : 1.8)}]
         set gate 0.6
         if {$time >= $switchLow && $time < $switchHigh} {
