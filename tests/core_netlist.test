@@ -1,0 +1,94 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+namespace eval ::core_netlist::test {
+    variable here [file dirname [file normalize [info script]]]
+    variable cases [file join $here cases core_netlist]
+    source [file join $here .. scripts core_netlist.tcl]
+
+    proc text {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # the hand-made extraction with one card replaced, removed or added
+    proc edited {from to} {
+        variable cases
+        set text [text [file join $cases magic.spice]]
+        if {[string first $from $text] < 0} {
+            error "no \"$from\" in the case"
+        }
+        string map [list $from $to] $text
+    }
+
+    proc legs {} {
+        variable cases
+        ::core_netlist::read_legs [file join $cases legs.txt]
+    }
+
+    ::tcltest::test core-netlist-known {legs take their totals, equal fingers merge} -body {
+        expr {[::core_netlist::write [text [file join $cases magic.spice]] [legs]] eq [text [file join $cases expected.spice]]}
+    } -result 1
+
+    ::tcltest::test core-netlist-command {the command writes the file with its header} -setup {
+        set output [::tcltest::makeFile {} core_netlist_out.spice]
+    } -body {
+        set code [catch {exec [info nameofexecutable] [file join $here .. scripts core_netlist.tcl] \
+            [file join $cases magic.spice] [file join $cases legs.txt] $output 2>@1} message]
+        set lines [split [text $output] \n]
+        list $code [string match "* written by scripts/core_netlist.tcl *" [lindex $lines 0]] \
+            [expr {[join [lrange $lines 1 end] \n] eq [text [file join $cases expected.spice]]}]
+    } -cleanup {
+        file delete $output
+    } -result {0 1 1}
+
+    ::tcltest::test core-netlist-missing-leg {a leg with no resistor fails} -body {
+        ::core_netlist::write [edited "R3 VSSC VSS sky130_fd_pr__res_generic_m4 w=20 l=40\n" ""] [legs]
+    } -returnCodes error -result {no metal resistor between VSSC and VSS for leg vssc}
+
+    ::tcltest::test core-netlist-stray-resistor {a metal resistor on other nets fails} -body {
+        ::core_netlist::write [edited "R2 VDDC VDD" "R2 VDDC VSS"] [legs]
+    } -returnCodes error -result {R2: metal resistor between VDDC and VSS is no bus leg}
+
+    ::tcltest::test core-netlist-second-resistor {two resistors on one leg fail} -body {
+        ::core_netlist::write [edited "R3 VSSC VSS" "R5 VDD VDDP sky130_fd_pr__res_generic_m4 w=20 l=20\nR3 VSSC VSS"] [legs]
+    } -returnCodes error -result {R5: a second resistor on leg vddp}
+
+    ::tcltest::test core-netlist-garbled-device {a parameter before the model fails} -body {
+        ::core_netlist::write [edited "X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7" "X3 D G VSS VSS ad=0.7 sky130_fd_pr__nfet_01v8"] [legs]
+    } -returnCodes error -result {X3: parameter ad=0.7 before the model}
+
+    ::tcltest::test core-netlist-garbled-width {a garbled width fails} -body {
+        ::core_netlist::write [edited "w=4 l=0.15" "w=4o l=0.15"] [legs]
+    } -returnCodes error -result {X3 w: garbled number "4o"}
+
+    ::tcltest::test core-netlist-no-ends {a netlist cut short fails} -body {
+        ::core_netlist::write [edited ".ends" ""] [legs]
+    } -returnCodes error -result {no .ends}
+
+    ::tcltest::test core-netlist-leg-missing {a leg file without vssc fails} -setup {
+        set path [::tcltest::makeFile "vddp 2.5\nvssp 2.7\nvddc 3.4" legs_short.txt]
+    } -body {
+        ::core_netlist::read_legs $path
+    } -cleanup {
+        file delete $path
+    } -returnCodes error -match glob -result {*has no total for leg vssc}
+
+    ::tcltest::test core-netlist-leg-garbled {a garbled leg total fails} -setup {
+        set path [::tcltest::makeFile "vddp 2.5\nvssp 2,7\nvddc 3.4\nvssc 3.8" legs_garbled.txt]
+    } -body {
+        ::core_netlist::read_legs $path
+    } -cleanup {
+        file delete $path
+    } -returnCodes error -match glob -result {*line 2: garbled number "2,7"}
+
+    ::tcltest::test core-netlist-missing-file {a missing netlist fails with exit 1} -body {
+        catch {exec [info nameofexecutable] [file join $here .. scripts core_netlist.tcl] \
+            [file join $cases absent.spice] [file join $cases legs.txt] [file join $cases absent_out.spice] 2>@1} message options
+        list [lindex [dict get $options -errorcode] end] [lindex [split $message \n] 0]
+    } -result [list 1 "core netlist: cannot read [file join $cases absent.spice]"]
+}
+
+::tcltest::cleanupTests
