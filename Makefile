@@ -1,30 +1,70 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise esd_ps esd_nd clamp power system
+PIECES := esd_pad_pair esd_core_pair rail_clamp lna_core
 CORNER ?= tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all $(BENCHES) test unit perimeter pending signoff clean
+.PHONY: all $(BENCHES) test unit perimeter pending signoff layout extract crossings headroom plots clean
 
 all: $(BENCHES)
 
-$(BENCHES):
+$(BENCHES): extract
 	signoff sim signoff/cavrin.toml $@ --corner $(CORNER) --samples 0
 
-test: unit perimeter pending signoff
+test: extract unit perimeter pending signoff
+
+# each piece, then the core that places them; every script starts from a clean cell
+layout: $(PIECES:%=build/gds/%.gds) build/gds/cavrin_core.gds
+
+build/gds/%.gds: layout/%.tcl
+	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
+	test -s $@
+
+build/gds/cavrin_core.gds: layout/cavrin_core.tcl $(PIECES:%=build/gds/%.gds)
+	$(MAGIC) $< > build/cavrin_core.magic.log 2>&1 || { tail -20 build/cavrin_core.magic.log; exit 1; }
+	test -s $@
+
+# Magic's flat extraction of the core and its flattened geometry, then the leg totals
+# and the project's own extracted netlist, which both configurations simulate
+extract: build/extract/cavrin_core.spice
+
+build/extract/cavrin_core.magic.spice build/extract/cavrin_core.cif: build/gds/cavrin_core.gds scripts/extract_core.tcl
+	mkdir -p build/extract
+	$(MAGIC) scripts/extract_core.tcl > build/extract/magic.log 2>&1 || { tail -20 build/extract/magic.log; exit 1; }
+	test -s build/extract/cavrin_core.magic.spice && test -s build/extract/cavrin_core.cif
+
+build/extract/legs.txt: build/extract/cavrin_core.cif scripts/leg_totals.tcl
+	tclsh scripts/leg_totals.tcl build/extract/cavrin_core.cif > $@.new && mv $@.new $@
+
+build/extract/cavrin_core.spice: build/extract/cavrin_core.magic.spice build/extract/legs.txt scripts/core_netlist.tcl
+	tclsh scripts/core_netlist.tcl build/extract/cavrin_core.magic.spice build/extract/legs.txt $@
 
 unit:
 	tclsh tests/all.tcl
 
-perimeter:
+perimeter: extract
 	tclsh tests/diode_perimeter.tcl netlist/esd_pad_pair.spice netlist/esd_core_pair.spice
+	tclsh tests/diode_perimeter.tcl build/extract/cavrin_core.spice
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff:
+signoff: extract
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
+
+# outside CI: the shortest benches at the corner crossings, and the headroom table
+# from the schematic, which reads device operating points
+crossings: extract
+	signoff sim benches/design.toml sparam noise esd_ps esd_nd clamp power system --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/crossings
+
+headroom:
+	signoff sim benches/design.toml headroom --schematic --corner $(CORNER) --samples 0 --out build/headroom
+
+plots: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/cavrin_core.gds doc/cavrin_core.png
 
 clean:
 	rm -rf build

@@ -268,6 +268,42 @@ proc ::core_netlist::merged {group} {
     return $line
 }
 
+# problems where a leg resistor of a written netlist carries less than its total, or is
+# missing; empty when every leg carries at least its total
+proc ::core_netlist::check_legs {netlistPath legPath} {
+    variable legs
+    set totals [read_legs $legPath]
+    set problems {}
+    set found [dict create]
+    foreach card [cards [read_file $netlistPath]] {
+        set trimmed [string trim $card]
+        if {![string match -nocase r* $trimmed]} {
+            continue
+        }
+        lassign [device $trimmed] name nodes model parameters
+        foreach {leg pair rail} $legs {
+            if {[lsort $nodes] ne [lsort [list $pair $rail]]} {
+                continue
+            }
+            dict set found $leg 1
+            if {![dict exists $parameters r]} {
+                lappend problems "$name on leg $leg carries no r="
+                continue
+            }
+            set value [number [dict get $parameters r] "$name r"]
+            if {$value < [dict get $totals $leg] * (1.0 - 1e-6)} {
+                lappend problems "$name on leg $leg carries $value ohm, under its total of [dict get $totals $leg]"
+            }
+        }
+    }
+    foreach {leg pair rail} $legs {
+        if {![dict exists $found $leg]} {
+            lappend problems "no resistor on leg $leg in $netlistPath"
+        }
+    }
+    return $problems
+}
+
 proc ::core_netlist::main {arguments} {
     if {[llength $arguments] != 3} {
         puts stderr "usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT"

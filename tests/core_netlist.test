@@ -84,6 +84,25 @@ namespace eval ::core_netlist::test {
         file delete $path
     } -returnCodes error -match glob -result {*line 2: garbled number "2,7"}
 
+    ::tcltest::test core-netlist-legs-held {the expected netlist carries every leg total} -body {
+        ::core_netlist::check_legs [file join $cases expected.spice] [file join $cases legs.txt]
+    } -result {}
+
+    ::tcltest::test core-netlist-legs-under {a leg under its total is found} -setup {
+        set path [::tcltest::makeFile [string map {"l=40 r=3.8" "l=40 r=1.9"} [text [file join $cases expected.spice]]] legs_under.spice]
+    } -body {
+        ::core_netlist::check_legs $path [file join $cases legs.txt]
+    } -cleanup {
+        file delete $path
+    } -result {{R3 on leg vssc carries 1.9 ohm, under its total of 3.8}}
+
+    # the built netlist that both configurations simulate, against the built totals;
+    # make builds both before the tests run
+    ::tcltest::test core-netlist-legs-built {the simulated core carries every leg total} -body {
+        set build [file join $here .. build extract]
+        ::core_netlist::check_legs [file join $build cavrin_core.spice] [file join $build legs.txt]
+    } -result {}
+
     ::tcltest::test core-netlist-missing-file {a missing netlist fails with exit 1} -body {
         catch {exec [info nameofexecutable] [file join $here .. scripts core_netlist.tcl] \
             [file join $cases absent.spice] [file join $cases legs.txt] [file join $cases absent_out.spice] 2>@1} message options

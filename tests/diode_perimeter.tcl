@@ -2,6 +2,9 @@
 
 namespace eval ::diode_perimeter {
     variable minimum {esd_pad_pair 100.0 esd_core_pair 40.0}
+    # in the flat extraction of the core a diode belongs to the pair whose line end it
+    # touches
+    variable flat {cavrin_core {pad esd_pad_pair core esd_core_pair}}
     variable devices {
         sky130_fd_pr__diode_pd2nw_05v5 pd2nw
         sky130_fd_pr__diode_pw2nd_05v5 pw2nd
@@ -48,6 +51,7 @@ proc ::diode_perimeter::scan {path problemsName} {
     upvar 1 $problemsName problems
     variable minimum
     variable devices
+    variable flat
     if {[catch {open $path r} channel]} {
         error "cannot read $path"
     }
@@ -65,6 +69,11 @@ proc ::diode_perimeter::scan {path problemsName} {
                 if {[dict exists $minimum $cell]} {
                     dict set found $cell {}
                 }
+                if {[dict exists $flat $cell]} {
+                    foreach pair [dict values [dict get $flat $cell]] {
+                        dict set found $pair {}
+                    }
+                }
                 continue
             }
             .ends {
@@ -72,7 +81,7 @@ proc ::diode_perimeter::scan {path problemsName} {
                 continue
             }
         }
-        if {![dict exists $minimum $cell] || ![string match {[xd]*} [lindex $words 0]]} {
+        if {![string match {[xd]*} [lindex $words 0]]} {
             continue
         }
         set kind ""
@@ -84,6 +93,22 @@ proc ::diode_perimeter::scan {path problemsName} {
         if {$kind eq ""} {
             continue
         }
+        set owner $cell
+        if {[dict exists $flat $cell]} {
+            set owner ""
+            foreach {net pair} [dict get $flat $cell] {
+                if {$net in [lrange $words 1 2]} {
+                    set owner $pair
+                }
+            }
+            if {$owner eq ""} {
+                lappend problems "$path: $cell [lindex $words 0] touches neither line end"
+                continue
+            }
+        }
+        if {![dict exists $minimum $owner]} {
+            continue
+        }
         set perimeter ""
         foreach word $words {
             if {[regexp {^(?:perim|pj)=(.*)$} $word -> value]} {
@@ -92,13 +117,13 @@ proc ::diode_perimeter::scan {path problemsName} {
         }
         set instance [lindex $words 0]
         if {$perimeter eq ""} {
-            lappend problems "$path: $cell $instance has no perim= or pj="
+            lappend problems "$path: $owner $instance has no perim= or pj="
             set microns unknown
         } elseif {[catch {micrometres $perimeter} microns]} {
-            lappend problems "$path: $cell $instance: $microns"
+            lappend problems "$path: $owner $instance: $microns"
             set microns unknown
         }
-        dict update found $cell entry {
+        dict update found $owner entry {
             dict lappend entry $kind $microns
         }
     }

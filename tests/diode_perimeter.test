@@ -61,6 +61,14 @@ namespace eval ::diode_perimeter::test {
         ::diode_perimeter::check [list [case core39]]
     } -result [list "[case core39]: esd_core_pair pw2nd perimeter 39 um is under 40 um"] -match exact
 
+    ::tcltest::test flat-sums {a flat core extraction sums each pair's stripes, 39 um of core pw2nd fails} -body {
+        ::diode_perimeter::check [list [case flat]]
+    } -result [list "[case flat]: esd_core_pair pw2nd perimeter 39 um is under 40 um"] -match exact
+
+    ::tcltest::test flat-stray {a diode on neither line end fails} -body {
+        ::diode_perimeter::check [list [case flat_stray]]
+    } -result [list "[case flat_stray]: cavrin_core d9 touches neither line end"] -match exact
+
     ::tcltest::test fail-missing-file {a missing file fails} -body {
         ::diode_perimeter::check [list [case absent]]
     } -result [list "cannot read [case absent]"] -match exact

@@ -1,0 +1,289 @@
+#!/usr/bin/env tclsh
+# usage: leg_totals.tcl FOLDER
+#
+# Totals each ESD bus leg of the drawn core from FOLDER/net_NAME.cif, the flattened
+# geometry of one net each (written by scripts/extract_core.tcl), and the leg resistors'
+# drawn w and l in FOLDER/cavrin_core.magic.spice. A leg is the whole series path of its
+# diode: the line end's vias and contacts onto the diode, the diode's on-resistance, the
+# contacts and vias of its rail net, and the metal4 bus to the clamp. Every cut of a kind
+# on a net is taken as in parallel, and metal1 and local-interconnect straps are left out.
+# Prints one line a leg, "NAME OHMS", after comment lines with the counts.
+
+namespace eval ::leg_totals {
+    # high-end corner values of the kit's Magic technology file (extraction variants
+    # hrhc and hrlc): ohms a cut, and metal4 ohms a square
+    variable cut {
+        licon_p 840.0
+        licon_n 280.0
+        mcon 23.0
+        via1 15.0
+        via2 8.0
+        via3 8.0
+    }
+    variable metal4 0.056
+
+    # the kit's ESD diode subcircuits (sky130_fd_pr__diode_pd2nw_05v5_esd and
+    # sky130_fd_pr__diode_pw2nd_05v5_esd) put this in series with the plain diode
+    variable diode 1.1101
+
+    # leg, rail net, line-end net, diode: pd2nw (anode p+ diffusion on the line end,
+    # cathode n-tap on the rail) or pw2nd (cathode n+ diffusion on the line end, anode
+    # p-tap on the rail)
+    variable legs {
+        vddp VDDP PAD pd2nw
+        vssp VSSP PAD pw2nd
+        vddc VDDC CORE pd2nw
+        vssc VSSC CORE pw2nd
+    }
+    variable rails {vddp VDD vssp VSS vddc VDD vssc VSS}
+}
+
+proc ::leg_totals::fail {message} {
+    return -code error -errorcode {LEG_TOTALS} $message
+}
+
+proc ::leg_totals::read_file {path} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# CIF boxes as layer -> list of {x0 y0 x1 y1} in um; every record but the ones Magic
+# writes for a flat cell is refused
+proc ::leg_totals::read_cif {path} {
+    set text [read_file $path]
+    regsub -all {\([^)]*\)} $text {} text
+    set boxes [dict create]
+    set layer ""
+    set scale ""
+    foreach record [split $text ";"] {
+        set record [string trim $record]
+        if {$record eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $record]
+        switch -- [lindex $words 0] {
+            DS {
+                if {$scale ne "" || [llength $words] != 4} {
+                    fail "$path: more than one cell or a garbled DS"
+                }
+                lassign $words - index numerator denominator
+                if {![string is integer -strict $numerator] || ![string is integer -strict $denominator] || $denominator <= 0} {
+                    fail "$path: garbled DS scale \"$record\""
+                }
+                set scale [expr {0.01 * $numerator / double($denominator)}]
+            }
+            L {
+                set layer [lindex $words 1]
+            }
+            B {
+                if {$scale eq "" || $layer eq ""} {
+                    fail "$path: box before its cell or layer"
+                }
+                if {[llength $words] != 5} {
+                    fail "$path: garbled box \"$record\""
+                }
+                foreach value [lrange $words 1 4] {
+                    if {![string is integer -strict $value]} {
+                        fail "$path: garbled box \"$record\""
+                    }
+                }
+                lassign [lrange $words 1 4] length width x y
+                dict lappend boxes $layer [list \
+                    [expr {($x - $length / 2.0) * $scale}] [expr {($y - $width / 2.0) * $scale}] \
+                    [expr {($x + $length / 2.0) * $scale}] [expr {($y + $width / 2.0) * $scale}]]
+            }
+            9 - 94 - 95 - DF - C - E - End {
+            }
+            default {
+                fail "$path: unexpected record \"$record\""
+            }
+        }
+    }
+    if {$scale eq ""} {
+        fail "$path: no cell"
+    }
+    return $boxes
+}
+
+proc ::leg_totals::layer {boxes name} {
+    if {[dict exists $boxes $name]} {
+        return [dict get $boxes $name]
+    }
+    return {}
+}
+
+proc ::leg_totals::inside {x y rects {margin 0.0}} {
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        if {$x >= $x0 - $margin && $x <= $x1 + $margin && $y >= $y0 - $margin && $y <= $y1 + $margin} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# cuts of a layer whose centres lie on the first region and on the second
+proc ::leg_totals::count {boxes cutLayer first second {within {}}} {
+    set total 0
+    foreach rect [layer $boxes $cutLayer] {
+        lassign $rect x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2.0}]
+        set y [expr {($y0 + $y1) / 2.0}]
+        if {[inside $x $y [layer $boxes $first]] && [inside $x $y [layer $boxes $second]]
+            && ($within eq "" || [inside $x $y $within])} {
+            incr total
+        }
+    }
+    return $total
+}
+
+proc ::leg_totals::term {what count ohms} {
+    if {$count <= 0} {
+        fail "no $what"
+    }
+    expr {$ohms / $count}
+}
+
+proc ::leg_totals::bounds {rects margin} {
+    if {![llength $rects]} {
+        return {}
+    }
+    lassign [lindex $rects 0] left bottom right top
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    list [list [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
+}
+
+# leg resistors' drawn w and l from Magic's netlist, by the nets they join
+proc ::leg_totals::bus_geometry {path} {
+    variable rails
+    variable legs
+    set found [dict create]
+    foreach line [split [read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase r* [lindex $words 0]] || ![string match sky130_fd_pr__res_generic_m4 [lindex $words 3]]} {
+            continue
+        }
+        set nodes [lsort [lrange $words 1 2]]
+        foreach {leg net line diode} $legs {
+            if {$nodes ne [lsort [list $net [dict get $rails $leg]]]} {
+                continue
+            }
+            set w ""
+            set l ""
+            foreach word [lrange $words 4 end] {
+                regexp {^w=([0-9.eE+-]+)$} $word -> w
+                regexp {^l=([0-9.eE+-]+)$} $word -> l
+            }
+            if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} {
+                fail "$path: leg $leg resistor without a usable w and l: $line"
+            }
+            if {[dict exists $found $leg]} {
+                fail "$path: two resistors on leg $leg"
+            }
+            dict set found $leg [list $w $l]
+        }
+    }
+    foreach {leg net line diode} $legs {
+        if {![dict exists $found $leg]} {
+            fail "$path: no metal4 resistor between $net and [dict get $rails $leg]"
+        }
+    }
+    return $found
+}
+
+# returns {totals comments}
+proc ::leg_totals::totals {folder} {
+    variable cut
+    variable metal4
+    variable diode
+    variable legs
+    set buses [bus_geometry [file join $folder cavrin_core.magic.spice]]
+    set totals [dict create]
+    set comments {}
+    foreach {leg net line kind} $legs {
+        set rail [read_cif [file join $folder net_$net.cif]]
+        set end [read_cif [file join $folder net_$line.cif]]
+        if {$kind eq "pd2nw"} {
+            set lineContacts [count $end CONT DIFF PSDM]
+            set lineMcon [count $end MCON DIFF PSDM]
+            set railContacts [count $rail CONT TAP NSDM]
+            set railMcon [count $rail MCON TAP NSDM]
+            set lineCut licon_p
+            set railCut licon_n
+        } else {
+            # only the p-taps beside the n+ stripes: the pd2nw's substrate ring on
+            # the same net lies in parallel through the substrate and is not counted
+            set stripes {}
+            foreach rect [layer $end DIFF] {
+                lassign $rect x0 y0 x1 y1
+                if {[inside [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] [layer $end NSDM]]} {
+                    lappend stripes $rect
+                }
+            }
+            set near [bounds $stripes 1.5]
+            set lineContacts [count $end CONT DIFF NSDM]
+            set lineMcon [count $end MCON DIFF NSDM]
+            set railContacts [count $rail CONT TAP PSDM $near]
+            set railMcon [count $rail MCON TAP PSDM $near]
+            set lineCut licon_n
+            set railCut licon_p
+        }
+        set parts [dict create]
+        dict set parts line_licon [term "$line licon on the $kind" $lineContacts [dict get $cut $lineCut]]
+        dict set parts line_mcon [term "$line mcon on the $kind" $lineMcon [dict get $cut mcon]]
+        dict set parts rail_licon [term "$net licon on the $kind" $railContacts [dict get $cut $railCut]]
+        dict set parts rail_mcon [term "$net mcon on the $kind" $railMcon [dict get $cut mcon]]
+        set counts [list $lineContacts $lineMcon $railContacts $railMcon]
+        foreach via {via1 via2 via3} layer {VIA1 VIA2 VIA3} {
+            foreach side [list $line $net] geometry [list $end $rail] {
+                set number [llength [layer $geometry $layer]]
+                lappend counts $number
+                dict set parts [string tolower $side]_$via [term "$layer on $side" $number [dict get $cut $via]]
+            }
+        }
+        lassign [dict get $buses $leg] width length
+        dict set parts bus [expr {$metal4 * $length / $width}]
+        dict set parts diode $diode
+        set total [tcl::mathop::+ {*}[dict values $parts]]
+        dict set totals $leg $total
+        set detail {}
+        dict for {name value} $parts {
+            lappend detail [format "%s %.4f" $name $value]
+        }
+        lappend comments "# $leg: cuts [join $counts /] (licon and mcon on $line, on $net; via1, via2, via3 on $line and $net), bus w=$width l=$length"
+        lappend comments "# $leg: [join $detail {, }]"
+    }
+    list $totals $comments
+}
+
+proc ::leg_totals::main {arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: leg_totals.tcl FOLDER"
+        return 2
+    }
+    if {[catch {totals [lindex $arguments 0]} result]} {
+        puts stderr "leg totals: $result"
+        return 1
+    }
+    lassign $result totals comments
+    puts "# written by scripts/leg_totals.tcl from [lindex $arguments 0]"
+    puts [join $comments \n]
+    dict for {leg ohms} $totals {
+        puts [format "%s %.4f" $leg $ohms]
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::leg_totals::main $::argv]
+}

@@ -1,0 +1,94 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+namespace eval ::leg_totals::test {
+    variable here [file dirname [file normalize [info script]]]
+    variable cases [file join $here cases legs]
+    variable script [file join $here .. scripts leg_totals.tcl]
+    source $script
+
+    # the hand-made case in a scratch folder, with one file replaced or removed
+    proc edited {name text} {
+        variable cases
+        set folder [::tcltest::makeDirectory legs_edited]
+        foreach path [glob -directory $cases *] {
+            file copy -force $path $folder
+        }
+        set target [file join $folder $name]
+        if {$text eq ""} {
+            file delete $target
+        } else {
+            set channel [open $target w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        return $folder
+    }
+
+    proc text {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc rounded {totals} {
+        set result {}
+        dict for {leg ohms} $totals {
+            lappend result $leg [format %.4f $ohms]
+        }
+        return $result
+    }
+
+    # counted by hand from tests/cases/legs: for vddp, 840/4 + 23/2 on the p+ stripe,
+    # 280/8 + 23/4 on the n-tap, 15/5 + 8/4 + 8/2 and 15/10 + 8/5 + 8/5 of vias,
+    # 0.056 x 10/20 of bus and 1.1101 of diode, 277.0881 ohm; for vssp the p-taps of
+    # the far ring are left out, 840/3 and not 840/13
+    ::tcltest::test legs-known {the four legs of the hand-made case} -body {
+        rounded [lindex [::leg_totals::totals $cases] 0]
+    } -result {vddp 277.0881 vssp 467.3328 vddc 277.1721 vssc 467.3328}
+
+    ::tcltest::test legs-command {the command prints the counts and the totals} -body {
+        set output [exec [info nameofexecutable] $script $cases]
+        list [regexp -line {^vddp 277\.0881$} $output] [regexp -line {^# vssp: cuts 2/1/3/3/} $output]
+    } -result {1 1}
+
+    ::tcltest::test legs-missing-net {a missing net file fails} -setup {
+        set folder [edited net_VSSC.cif ""]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {cannot read *net_VSSC.cif}
+
+    ::tcltest::test legs-garbled-box {a garbled box fails} -setup {
+        set folder [edited net_PAD.cif [string map {"B 340 340 1000 800;" "B 340 34O 1000 800;"} [text [file join $cases net_PAD.cif]]]]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*garbled box "B 340 34O 1000 800"}
+
+    ::tcltest::test legs-no-contacts {a diode with no contact on its rail fails} -setup {
+        set folder [edited net_VDDP.cif [regsub {L CONT;[^L]*} [text [file join $cases net_VDDP.cif]] {}]]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -result {no VDDP licon on the pd2nw}
+
+    ::tcltest::test legs-no-bus {a leg with no metal4 resistor fails} -setup {
+        set folder [edited cavrin_core.magic.spice [string map {"R3 VSSC VSS" "R3 VSSC VDD"} [text [file join $cases cavrin_core.magic.spice]]]]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*no metal4 resistor between VSSC and VSS}
+
+    ::tcltest::test legs-exit {a missing folder exits 1} -body {
+        catch {exec [info nameofexecutable] $script [file join $cases absent] 2>@1} message options
+        lindex [dict get $options -errorcode] end
+    } -result 1
+}
+
+::tcltest::cleanupTests
