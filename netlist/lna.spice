@@ -34,8 +34,10 @@ xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=2.13
 
 * input gate resistance
 * the kit's MOS model has no gate resistor and the extraction is capacitance only, so the
-* poly of the drawn M1 fingers, each contacted at one end, is estimated here
-rgate GM G 10
+* drawn M1 gate is estimated here at the high-end poly and contact values: 70 fingers of
+* 5/0.15 um fed at both ends, rsh w / (12 l) + (neck + licon + mcon) / 2 = 148.7 + 142.5 ohm
+* a finger, 4.2 ohm in parallel, and 0.9 ohm of metal1 and metal2 bars
+rgate GM G 5.1
 
 * reuse gate
 * 4 pF from g, bottom plate on pgrf
