@@ -1,6 +1,6 @@
 # Magic batch script, run from the project root by `make extract`: Magic's flat
-# extraction of the drawn core with every parasitic capacitance, and its flattened
-# geometry as CIF, which scripts/leg_totals.tcl reads
+# extraction of the drawn core with every parasitic capacitance, and the flattened
+# geometry of each net of the ESD legs as CIF, which scripts/leg_totals.tcl reads
 crashbackups stop
 drc off
 addpath build/mag
@@ -14,8 +14,28 @@ ext2spice hierarchy off
 ext2spice cthresh 0
 ext2spice -p build/extract -o build/extract/cavrin_core.magic.spice
 
+# The isolated substrate under each diode pair lies under every point of the pair, and
+# a net selection there follows the substrate, so it is erased in the flattened copy.
+# The copy is only read for its cuts; the extraction above keeps the pairs isolated.
 flatten cavrin_core_flat
 load cavrin_core_flat
+select top cell
+erase isosub
 cif ostyle gdsii
-cif write build/extract/cavrin_core
+foreach net {PAD CORE VDDP VSSP VDDC VSSC} {
+    select clear
+    if {[catch {goto $net}]} {
+        puts stderr "no label $net in cavrin_core"
+        exit 1
+    }
+    lassign [box values] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2}]
+    set y [expr {($y0 + $y1) / 2}]
+    box values $x $y $x $y
+    select net
+    select save build/extract/net_$net
+    load build/extract/net_$net
+    cif write build/extract/net_$net
+    load cavrin_core_flat
+}
 quit -noprompt
