@@ -6,7 +6,9 @@
 # because the extraction is capacitance only and the kit's diode models carry no
 # on-resistance. Equal parallel MOS fingers (same model, w, l, gate, bulk and the same
 # two channel nets in either order) merge into one kit device with m=N mult=N at the
-# finger's width, so the model bin and the mismatch draw of the array are kept.
+# finger's width, so the model bin and the mismatch draw of the array are kept. Magic
+# writes a diode's perim in pm and its area in pm2, which become um and um2 here, the
+# units of the kit's models under their scale of 1e-6.
 
 namespace eval ::core_netlist {
     # leg name, the net at the pair's end and the rail it reaches
@@ -171,7 +173,9 @@ proc ::core_netlist::write {magicText totals} {
                 if {$model eq ""} {
                     fail "$name: no kit model"
                 }
-                if {[string match *fet* $model]} {
+                if {[string match *diode* $model]} {
+                    lappend output [diode $name $nodes $model $parameters]
+                } elseif {[string match *fet* $model]} {
                     if {[llength $nodes] != 4} {
                         fail "$name: [llength $nodes] of 4 MOS terminals"
                     }
@@ -246,6 +250,18 @@ proc ::core_netlist::write {magicText totals} {
         }
     }
     return [join $output \n]\n
+}
+
+proc ::core_netlist::diode {name nodes model parameters} {
+    if {[llength $nodes] != 2} {
+        fail "$name: [llength $nodes] of 2 diode terminals"
+    }
+    set perim [expr {[parameter $parameters perim $name] * 1e-6}]
+    set area [expr {[parameter $parameters area $name] * 1e-12}]
+    if {$perim < 0.1 || $area < 0.01} {
+        fail "$name: perim $perim um and area $area um2 are no drawn diode in pm units"
+    }
+    return "$name [join $nodes] $model perim=[format_number $perim] area=[format_number $area]"
 }
 
 # one line for a group of equal fingers: the first finger's name, the mean junction

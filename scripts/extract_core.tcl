@@ -8,9 +8,13 @@ load cavrin_core -dereference
 select top cell
 
 extract path build/extract
+extract no resistance
+extract do aliases
 extract all
 ext2spice lvs
 ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice scale off
 ext2spice cthresh 0
 ext2spice -p build/extract -o build/extract/cavrin_core.magic.spice
 
@@ -29,9 +33,9 @@ foreach net {PAD CORE VDDP VSSP VDDC VSSC} {
         exit 1
     }
     lassign [box values] x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2}]
-    set y [expr {($y0 + $y1) / 2}]
-    box values $x $y $x $y
+    set x [expr {($x0 + $x1) * 0.0025}]
+    set y [expr {($y0 + $y1) * 0.0025}]
+    box values ${x}um ${y}um ${x}um ${y}um
     select net
     select save build/extract/net_$net
     load build/extract/net_$net

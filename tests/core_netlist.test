@@ -64,6 +64,10 @@ namespace eval ::core_netlist::test {
         ::core_netlist::write [edited "w=4 l=0.15" "w=4o l=0.15"] [legs]
     } -returnCodes error -result {X3 w: garbled number "4o"}
 
+    ::tcltest::test core-netlist-diode-units {a diode already in um is refused} -body {
+        ::core_netlist::write [edited "perim=1.863e+08 area=5.72e+13" "perim=186.3 area=57.2"] [legs]
+    } -returnCodes error -result {X9: perim 0.0001863 um and area 5.72e-11 um2 are no drawn diode in pm units}
+
     ::tcltest::test core-netlist-no-ends {a netlist cut short fails} -body {
         ::core_netlist::write [edited ".ends" ""] [legs]
     } -returnCodes error -result {no .ends}

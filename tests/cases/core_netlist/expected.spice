@@ -1,11 +1,11 @@
 * a hand-made flat extraction: three equal fingers (one with its channel nets swapped),
-* one finger of another width, a pmos, the four bus legs and a diode
+* one finger of another width, a pmos, the four bus legs and a diode in Magic's pm units
 .subckt cavrin_core PAD CORE G D VDDP VSSP VDDC VSSC VDD VSS
 R0 VDDP VDD sky130_fd_pr__res_generic_m4 w=20 l=20 r=2.5
 R1 VSS VSSP sky130_fd_pr__res_generic_m4 w=20 l=20 r=2.7
 R2 VDDC VDD sky130_fd_pr__res_generic_m4 w=20 l=40 r=3.4
 R3 VSSC VSS sky130_fd_pr__res_generic_m4 w=20 l=40 r=3.8
-D0 VSSP PAD sky130_fd_pr__diode_pw2nd_05v5 pj=186 area=57
+X9 VSSP PAD sky130_fd_pr__diode_pw2nd_05v5 perim=186.3 area=57.2
 C0 G VSS 1.5f
 C1 D VSS 2f
 X0 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7 as=1.166667 pd=5.3 ps=8.833333 w=5 l=0.15 m=3 mult=3
