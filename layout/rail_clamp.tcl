@@ -95,8 +95,11 @@ drc off
 cellname rename (UNNAMED) $cell
 
 # devices
+# the clamp grows in fingers, not finger length, so that the cell grows in width only and
+# the parent's VSS legs, which run the cell's height, keep their length
+set clamp_nf 300
 set clamp [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 20 l 0.15 nf 150 guard 1 viagl 90 viagr 90 viagt 90 viagb 90]
+    w 20 l 0.15 nf $clamp_nf guard 1 viagl 90 viagr 90 viagt 90 viagb 90]
 set driver_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
     w 10 l 0.15 nf 160 guard 1 viagl 60 viagr 60 viagt 90 viagb 90]
 set driver_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
@@ -127,12 +130,12 @@ load $cell
 
 # floorplan: capacitors on the left, the clamp above the VSS rail, the driver
 # pmos under the VDD plate, the driver nmos beside the clamp
-set width 157.5
+set width 229.5
 set height 94.0
 set rail 12.0
 set cap_x 35.6
 set cap_y 46.96
-set clamp_x 118.5
+set clamp_x 154.5
 set clamp_y 22.0
 set p_x 114.0
 set p_y 45.7
@@ -163,16 +166,17 @@ set cs_y0 4.0
 set cs_y1 [expr {$clamp_y - 11.2}]
 set split_y0 [expr {$clamp_y - 0.3}]
 set split_y1 [expr {$clamp_y + 0.3}]
-strap_strips $clamp_x $clamp_y 20 150 1 $cd_y1 $cs_y0
-set clamp_gate [strap_gates $clamp_x $clamp_y 20 150 0.16 0.67 r]
-set clamp_gate_left [strap_gates $clamp_x $clamp_y 20 150 0.16 0.67 l]
+set reach [expr {$clamp_nf * 0.24}]
+strap_strips $clamp_x $clamp_y 20 $clamp_nf 1 $cd_y1 $cs_y0
+set clamp_gate [strap_gates $clamp_x $clamp_y 20 $clamp_nf 0.16 0.67 r]
+set clamp_gate_left [strap_gates $clamp_x $clamp_y 20 $clamp_nf 0.16 0.67 l]
 
-set half_x0 [expr {$clamp_x - 36.2}]
-set half_x1 [expr {$clamp_x + 36.2}]
+set half_x0 [expr {$clamp_x - $reach - 0.2}]
+set half_x1 [expr {$clamp_x + $reach + 0.2}]
 rect m3 $half_x0 $cs_y0 $half_x1 $split_y0
 rect m3 $half_x0 $split_y1 $half_x1 $cd_y1
-for {set k 0} {$k <= 150} {incr k} {
-    set xs [expr {$clamp_x + ($k - 75) * 0.48}]
+for {set k 0} {$k <= $clamp_nf} {incr k} {
+    set xs [expr {$clamp_x + ($k - $clamp_nf / 2) * 0.48}]
     if {$k % 2} {
         rect via2 [expr {$xs - 0.14}] [expr {$split_y1 + 0.2}] [expr {$xs + 0.14}] [expr {$clamp_y + 9.9}]
     } else {
@@ -182,8 +186,8 @@ for {set k 0} {$k <= 150} {incr k} {
 cuts via3 $half_x0 $cs_y0 $half_x1 $split_y0
 cuts via3 $half_x0 $split_y1 $half_x1 $cd_y1
 
-set cd_x0 [expr {$clamp_x - 35.8}]
-set cd_x1 [expr {$clamp_x + 35.8}]
+set cd_x0 [expr {$clamp_x - $reach + 0.2}]
+set cd_x1 [expr {$clamp_x + $reach - 0.2}]
 rect m2 $cd_x0 $cd_y0 $cd_x1 $cd_y1
 rect m3 $cd_x0 $cd_y0 $cd_x1 $cd_y1
 cuts via2 $cd_x0 $cd_y0 $cd_x1 $cd_y1
@@ -192,13 +196,13 @@ cuts via3 $cd_x0 $cd_y0 $cd_x1 $cd_y1
 # VSS band under the rail for the clamp and the driver nmos, with both
 # substrate rings tied into it
 set cs_x0 [expr {$n_x - 3.1}]
-set cs_x1 [expr {$clamp_x + 36.3}]
-tie_ring [expr {$clamp_x - 36.3}] $cs_x1 $cs_y0 [expr {$cs_y1 - 0.1}] [expr {$clamp_y - 10.8}]
+set cs_x1 [expr {$clamp_x + $reach + 0.3}]
+tie_ring [expr {$clamp_x - $reach - 0.3}] $cs_x1 $cs_y0 [expr {$cs_y1 - 0.1}] [expr {$clamp_y - 10.8}]
 tie_ring [expr {$n_x - 3.05}] [expr {$n_x + 3.05}] $cs_y0 [expr {$cs_y1 - 0.1}] [expr {$n_y - 3.3}]
 foreach layer {m2 m3} {
     rect $layer $cs_x0 $cs_y0 $cs_x1 $cs_y1
 }
-cuts via1 [expr {$clamp_x - 36.3}] $cs_y0 $cs_x1 $cs_y1
+cuts via1 [expr {$clamp_x - $reach - 0.3}] $cs_y0 $cs_x1 $cs_y1
 cuts via1 [expr {$n_x - 3.05}] $cs_y0 [expr {$n_x + 3.05}] $cs_y1
 cuts via2 $cs_x0 $cs_y0 $cs_x1 $cs_y1
 cuts via3 $cs_x0 $cs_y0 $cs_x1 $cs_y1
