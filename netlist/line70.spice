@@ -4,7 +4,7 @@
 * not only to the real axis (Optimization of Broadband RF Performance and ESD Robustness by
 * pi-Model Distributed ESD Protection Scheme, section II.B); rtotal gives 0.2 dB at 3 GHz as a
 * matched line, 8.686 rtotal / (2 z0)
-.param z0=70 tau=58p rtotal=3.2 sections=12
+.param z0=70 tau=50p rtotal=3.2 sections=12
 .param lsection={z0*tau/sections} csection={tau/z0/sections} rsection={rtotal/sections}
 
 c0 A VSS {csection/2}
