@@ -17,24 +17,31 @@ test: extract unit perimeter pending signoff
 layout: $(PIECES:%=build/gds/%.gds) build/gds/cavrin_core.gds
 
 build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/mag
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
 
 build/gds/cavrin_core.gds: layout/cavrin_core.tcl $(PIECES:%=build/gds/%.gds)
+	mkdir -p build/gds build/mag
 	$(MAGIC) $< > build/cavrin_core.magic.log 2>&1 || { tail -20 build/cavrin_core.magic.log; exit 1; }
 	test -s $@
 
-# Magic's flat extraction of the core and its flattened geometry, then the leg totals
-# and the project's own extracted netlist, which both configurations simulate
+# Magic's flat extraction of the core and the flattened geometry of each leg's nets,
+# then the leg totals and the project's own extracted netlist, which both
+# configurations simulate
+LEG_NETS := PAD CORE VDDP VSSP VDDC VSSC
+
 extract: build/extract/cavrin_core.spice
 
-build/extract/cavrin_core.magic.spice build/extract/cavrin_core.cif: build/gds/cavrin_core.gds scripts/extract_core.tcl
+build/extract/cavrin_core.magic.spice: build/gds/cavrin_core.gds scripts/extract_core.tcl
+	rm -rf build/extract
 	mkdir -p build/extract
-	$(MAGIC) scripts/extract_core.tcl > build/extract/magic.log 2>&1 || { tail -20 build/extract/magic.log; exit 1; }
-	test -s build/extract/cavrin_core.magic.spice && test -s build/extract/cavrin_core.cif
+	$(MAGIC) scripts/extract_core.tcl > build/magic_extract.log 2>&1 || { tail -20 build/magic_extract.log; exit 1; }
+	for net in $(LEG_NETS); do test -s build/extract/net_$$net.cif || exit 1; done
+	test -s $@
 
-build/extract/legs.txt: build/extract/cavrin_core.cif scripts/leg_totals.tcl
-	tclsh scripts/leg_totals.tcl build/extract/cavrin_core.cif > $@.new && mv $@.new $@
+build/extract/legs.txt: build/extract/cavrin_core.magic.spice scripts/leg_totals.tcl
+	tclsh scripts/leg_totals.tcl build/extract > $@.new && mv $@.new $@
 
 build/extract/cavrin_core.spice: build/extract/cavrin_core.magic.spice build/extract/legs.txt scripts/core_netlist.tcl
 	tclsh scripts/core_netlist.tcl build/extract/cavrin_core.magic.spice build/extract/legs.txt $@

@@ -8,7 +8,9 @@
 # two channel nets in either order) merge into one kit device with m=N mult=N at the
 # finger's width, so the model bin and the mismatch draw of the array are kept. Magic
 # writes a diode's perim in pm and its area in pm2, which become um and um2 here, the
-# units of the kit's models under their scale of 1e-6.
+# units of the kit's models under their scale of 1e-6. A capacitor that Magic marks as
+# on a floating node (the body of a metal-resistor marker, which no device terminal
+# reaches) is left out, because ngspice finds no operating point with such a node.
 
 namespace eval ::core_netlist {
     # leg name, the net at the pair's end and the rail it reaches
@@ -232,6 +234,13 @@ proc ::core_netlist::write {magicText totals} {
                 parameter $parameters w $name
                 parameter $parameters l $name
                 lappend output "$trimmed r=[format_number [dict get $totals $leg]]"
+            }
+            c* {
+                if {[string match {*\$ \*\*FLOATING*} $trimmed]} {
+                    lappend output "* left out, on a floating node: $trimmed"
+                } else {
+                    lappend output $card
+                }
             }
             default {
                 lappend output $card
