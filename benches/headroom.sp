@@ -1,0 +1,63 @@
+CAVRIN headroom of the signal path in both ranges, from the schematic's operating points
+.include ../netlist/cavrin.spice
+.include ../netlist/lna.spice
+.include ../netlist/line70.spice
+.include ../netlist/pad_model.spice
+
+* supply through the package
+vsupply supply 0 {vdd}
+rpackage supply package 0.2
+lpackage package vdd 1n
+ibias vdd ibias 100u
+rbias vdd ibias 1meg
+vgain gain 0 {vdd}
+rgain gain gain_hi 1k
+rport1 rfin 0 50
+rport2 rfout 0 50
+
+xdut rfin rfout gain_hi ibias vdd 0 cavrin
+
+* Vds - Vdsat of each device in volts, read from the schematic only (make headroom runs
+* it with --schematic), because an extracted block renumbers its devices
+.control
+set num_threads=1
+
+* high range
+op
+let margin = abs(@m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "m1_hi $&margin" > headroom.txt
+let margin = abs(@m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+echo "m2_hi $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+echo "reuse_hi $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbuf.xf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xf.msky130_fd_pr__nfet_01v8[vdsat])
+echo "follower_hi $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vdsat])
+echo "sink_hi $&margin" >> headroom.txt
+let rl_drop_hi_v = v(vdd) - v(xdut.out)
+let out_hi_v = v(xdut.out)
+
+* low range
+alter vgain dc = 0
+op
+let margin = abs(@m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "m1_lo $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+echo "m2_lo $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xcore.xlna.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+echo "m3_lo $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+echo "reuse_lo $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbuf.xf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xf.msky130_fd_pr__nfet_01v8[vdsat])
+echo "follower_lo $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vdsat])
+echo "sink_lo $&margin" >> headroom.txt
+let rl_drop_lo_v = v(vdd) - v(xdut.out)
+let out_lo_v = v(xdut.out)
+
+echo "rl_drop_hi_v = $&rl_drop_hi_v"
+echo "rl_drop_lo_v = $&rl_drop_lo_v"
+echo "out_hi_v = $&out_hi_v"
+echo "out_lo_v = $&out_lo_v"
+.endc
+.end
