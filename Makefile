@@ -2,6 +2,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise esd_ps esd_nd clamp power system
 PIECES := esd_pad_pair esd_core_pair rail_clamp lna_core
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all $(BENCHES) test unit perimeter pending signoff layout extract crossings headroom plots clean
