@@ -1,11 +1,14 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first cut, its
-cause and the fix. Every figure is from the schematic. Where a note names the
-sign-off run it is `signoff run signoff/cavrin.toml` on the whole IP; the
-other figures come from block runs made while designing, with the block in a
-testbench of its own at tt unless a corner is named, which are not part of CI.
+Each note records a design failure met while building the IP, its cause and
+the fix. The notes under the first headings come from the first cut and every
+figure in them is from the schematic. Where a note names the sign-off run it is
+`signoff run signoff/cavrin.toml` on the whole IP; the other figures come from
+block runs made while designing, with the block in a testbench of its own at tt
+unless a corner is named, which are not part of CI. The notes under "Drawn
+core" say for each figure whether it comes from the schematic or from the
+extracted core.
 
 Amplifier
 ---------
@@ -177,7 +180,22 @@ Settling read into the tone
    starts.
 
 Noise source temperature
-   ngspice 45 adds 27 C to a resistor's instance temp whatever the circuit
-   temperature, so the source resistor with temp=16.85 ran at 317 K and a bare
-   50 ohm source read F = 1.093. The noise bench now gives temp=-10.15, and a
-   test holds the bench's own source line to 0 dB at -40, 27 and 85 C.
+   ngspice offsets a resistor's instance temp by TNOM, whatever the circuit
+   temperature. TNOM is 27 C here, so the source resistor with temp=16.85 ran
+   at 317 K and a bare 50 ohm source read F = 1.093. The noise bench now gives
+   temp=-10.15, and a test holds the bench's own source line to 0 dB at -40, 27
+   and 85 C. A second test raises TNOM to 50 C and reads the 0.33 dB that the
+   offset then gives, so the offset is shown to follow TNOM.
+
+Tone windows at a step that resolves the tone
+   The triangle sources that were to hold the step inside the tone windows made
+   no breakpoints, and the windows ran at 66 to 85 ps steps. The gain read
+   0.25 dB low and a false third harmonic near -25 dBc appeared. The envelope
+   is now a PWL source with a corner every 20 ps inside each window
+   (benches/system_envelope.inc, written by scripts/envelope.tcl), because
+   ngspice makes every PWL corner a breakpoint. On the schematic at tt the
+   largest step in a window is 10.5 ps, the transient gains lie 0.009 dB (high
+   range) and 0.013 dB (low range) from S21 and the third harmonic reads
+   -71.5 dBc (signoff sim of system and sparam, schematic, tt). The reference
+   current now rises with the supply, and settling is judged against the mean
+   gate voltage over the next window.

@@ -66,12 +66,11 @@ set sidering {guard 1 viagl 90 viagr 90 viagt 0 viagb 0}
 set y1 4.0
 set yp 11.35
 set yc 19.45
-set left -19.6
 set top 24.0
 
 # input device m1
 set pitch 0.48
-set n 70
+set n 100
 place $nfet 0 $y1 w 5 l 0.15 nf $n {*}$ring
 for {set s 0} {$s <= $n} {incr s} {
     set x [expr {($s - $n / 2.0) * $pitch}]
@@ -86,8 +85,10 @@ foreach side {-1 1} {
     set x [expr {$side * $xring}]
     via 1 [expr {$x - 0.13}] [expr {$y1 - 2.35}] [expr {$x + 0.13}] [expr {$y1 - 0.25}]
 }
-rect m2 -17.66 [expr {$y1 - 2.45}] 17.66 [expr {$y1 - 0.15}]
-rect m2 -16.55 [expr {$y1 + 0.15}] 16.55 [expr {$y1 + 2.45}]
+set source [expr {$xring + 0.29}]
+set drain [expr {($n / 2.0 - 1) * $pitch + 0.23}]
+rect m2 -$source [expr {$y1 - 2.45}] $source [expr {$y1 - 0.15}]
+rect m2 -$drain [expr {$y1 + 0.15}] $drain [expr {$y1 + 2.45}]
 
 # the generator contacts alternate fingers at alternate ends, the comb adds the missing contacts
 set top_open {}
@@ -104,21 +105,24 @@ gate_comb $x1 $x2 [expr {$y1 - 2.775}] -1 $bottom_open
 gate_bar [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 2.66}]
 gate_bar [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 - 2.92}]
 
-# gate frame around the row, entered from the left spine
+# gate frame around the row, entered from the left spine, its outer edge is the cell edge
+set frame [expr {$xring + 0.63}]
+set left [expr {-($xring + 2.23)}]
 rect m2 $left [expr {$y1 + 2.62}] [expr {-$left}] [expr {$y1 + 3.5}]
 rect m2 $left [expr {$y1 - 3.5}] [expr {-$left}] [expr {$y1 - 2.62}]
-rect m2 $left [expr {$y1 - 3.5}] -18.0 [expr {$y1 + 3.5}]
-rect m2 18.0 [expr {$y1 - 3.5}] [expr {-$left}] [expr {$y1 + 3.5}]
+rect m2 $left [expr {$y1 - 3.5}] -$frame [expr {$y1 + 3.5}]
+rect m2 $frame [expr {$y1 - 3.5}] [expr {-$left}] [expr {$y1 + 3.5}]
 
 # source lane to the ground rail
-foreach x {-15 -12 -9 -6 -3 0 3 6 9 12 15} {
+set reach [expr {int($n / 2.0 * $pitch / 3) * 3}]
+for {set x -$reach} {$x <= $reach} {incr x 3} {
     via 2 [expr {$x - 0.5}] [expr {$y1 - 2.3}] [expr {$x + 0.5}] [expr {$y1 - 0.3}]
     via 3 [expr {$x - 0.5}] [expr {$y1 - 2.3}] [expr {$x + 0.5}] [expr {$y1 - 0.3}]
 }
 
 # reuse pmos mp
 set pitch 0.49
-set n 34
+set n 52
 place $pfet 0 $yp w 5 l 0.2 nf $n {*}$ring
 for {set s 0} {$s <= $n} {incr s} {
     set x [expr {($s - $n / 2.0) * $pitch}]
@@ -133,8 +137,10 @@ foreach side {-1 1} {
     set x [expr {$side * $xring}]
     via 1 [expr {$x - 0.13}] [expr {$yp + 0.25}] [expr {$x + 0.13}] [expr {$yp + 2.35}]
 }
-rect m2 -9.15 [expr {$yp + 0.15}] 9.15 [expr {$yp + 2.45}]
-rect m2 -8.1 [expr {$yp - 2.45}] 8.1 [expr {$yp - 0.15}]
+set source [expr {$xring + 0.25}]
+set drain_p [expr {($n / 2.0 - 1) * $pitch + 0.26}]
+rect m2 -$source [expr {$yp + 0.15}] $source [expr {$yp + 2.45}]
+rect m2 -$drain_p [expr {$yp - 2.45}] $drain_p [expr {$yp - 0.15}]
 
 set top_open {}
 set bottom_open {}
@@ -148,10 +154,14 @@ gate_comb $x1 $x2 [expr {$yp + 2.82}] 1 $top_open 0.19
 gate_comb $x1 $x2 [expr {$yp - 2.82}] -1 $bottom_open 0.19
 gate_bar [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] [expr {$yp + 2.705}]
 gate_bar [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] [expr {$yp - 2.965}]
-rect m2 -10.6 [expr {$yp + 2.665}] 8.4 [expr {$yp + 3.55}]
-rect m2 -10.6 [expr {$yp - 3.55}] 8.4 [expr {$yp - 2.665}]
-rect m2 -10.6 [expr {$yp - 3.55}] -9.8 [expr {$yp + 3.55}]
-rect m2 $left [expr {$yp - 0.5}] -9.8 [expr {$yp + 0.5}]
+set outer [expr {-($xring + 1.7)}]
+set inner [expr {-($xring + 0.9)}]
+set xend [expr {$x2 + 0.315}]
+rect m2 $outer [expr {$yp + 2.665}] $xend [expr {$yp + 3.55}]
+rect m2 $outer [expr {$yp - 3.55}] $xend [expr {$yp - 2.665}]
+rect m2 $outer [expr {$yp - 3.55}] $inner [expr {$yp + 3.55}]
+rect m2 $left [expr {$yp - 0.5}] $inner [expr {$yp + 0.5}]
+set reach_p [expr {int($n / 2.0 * $pitch / 3) * 3}]
 
 # cascode row m3 m2 m3 m2 m3 m2 m3 m2 m3, six fingers a unit
 set pitch 0.48
@@ -216,20 +226,17 @@ rect m3 -14.2 8.5 -13.3 [expr {$yc + 0.55}]
 via 3 -14.1 8.6 -13.4 9.6
 
 # drain node d: m1 drains, mp drains and cascode sources
-foreach x {-7.5 -4.5 -1.5 1.5 4.5 7.5} {
+foreach x {-10.5 -7.5 -4.5 -1.5 1.5 4.5 7.5 10.5} {
     rect m3 [expr {$x - 0.5}] [expr {$y1 + 0.2}] [expr {$x + 0.5}] [expr {$yc - 1.0}]
     via 2 [expr {$x - 0.4}] [expr {$y1 + 0.3}] [expr {$x + 0.4}] [expr {$y1 + 2.3}]
-    via 2 [expr {$x - 0.4}] [expr {$yp - 2.3}] [expr {$x + 0.4}] [expr {$yp - 0.3}]
-    via 2 [expr {$x - 0.4}] [expr {$yc - 2.3}] [expr {$x + 0.4}] [expr {$yc - 1.1}]
-}
-foreach x {-10.5 10.5} {
-    rect m3 [expr {$x - 0.5}] [expr {$y1 + 0.2}] [expr {$x + 0.5}] [expr {$yc - 1.0}]
-    via 2 [expr {$x - 0.4}] [expr {$y1 + 0.3}] [expr {$x + 0.4}] [expr {$y1 + 2.3}]
+    if {abs($x) + 0.44 <= $drain_p} {
+        via 2 [expr {$x - 0.4}] [expr {$yp - 2.3}] [expr {$x + 0.4}] [expr {$yp - 0.3}]
+    }
     via 2 [expr {$x - 0.4}] [expr {$yc - 2.3}] [expr {$x + 0.4}] [expr {$yc - 1.1}]
 }
 
 # supply lanes to the vdd rail
-foreach x {-6 -3 0 3 6} {
+for {set x -$reach_p} {$x <= $reach_p} {incr x 3} {
     via 2 [expr {$x - 0.4}] [expr {$yp + 0.3}] [expr {$x + 0.4}] [expr {$yp + 2.3}]
     via 3 [expr {$x - 0.4}] [expr {$yp + 0.3}] [expr {$x + 0.4}] [expr {$yp + 2.3}]
 }
@@ -239,10 +246,10 @@ foreach x {-12 -9 -6 -3 0 3 6 9 12} {
 }
 
 # range switch msw, p on even strips and f on odd strips
-set right 28.5
 set pitch 0.48
 set n 10
-set xs 23.8
+set xs [expr {4.2 - $left}]
+set right [expr {$xs + 4.7}]
 place $nfet $xs $y1 w 5 l 0.15 nf $n {*}$ring
 for {set s 0} {$s <= $n} {incr s} {
     set x [expr {$xs + ($s - $n / 2.0) * $pitch}]
@@ -252,8 +259,8 @@ for {set s 0} {$s <= $n} {incr s} {
         strip_via $x [expr {$y1 + 0.25}] [expr {$y1 + 2.35}]
     }
 }
-rect m2 21.22 [expr {$y1 - 2.45}] $right [expr {$y1 - 0.15}]
-rect m2 21.7 [expr {$y1 + 0.15}] $right [expr {$y1 + 2.45}]
+rect m2 [expr {$xs - 2.58}] [expr {$y1 - 2.45}] $right [expr {$y1 - 0.15}]
+rect m2 [expr {$xs - 2.1}] [expr {$y1 + 0.15}] $right [expr {$y1 + 2.45}]
 set xlo [expr {$xs + (1 - ($n - 1) / 2.0) * $pitch - 0.145}]
 set xhi [expr {$xs + (($n - 1) - ($n - 1) / 2.0) * $pitch + 0.145}]
 gate_bar $xlo $xhi [expr {$y1 + 2.66}]
@@ -262,8 +269,8 @@ set xhi [expr {$xs + (($n - 2) - ($n - 1) / 2.0) * $pitch + 0.145}]
 gate_bar $xlo $xhi [expr {$y1 - 2.92}]
 rect m2 [expr {$xs - 2.35}] [expr {$y1 + 2.62}] $right [expr {$y1 + 3.5}]
 rect m2 [expr {$xs - 2.35}] [expr {$y1 - 3.5}] $right [expr {$y1 - 2.62}]
-via 2 27.6 [expr {$y1 + 2.75}] 28.4 [expr {$y1 + 3.37}]
-via 2 27.6 [expr {$y1 - 3.37}] 28.4 [expr {$y1 - 2.75}]
+via 2 [expr {$right - 0.9}] [expr {$y1 + 2.75}] [expr {$right - 0.1}] [expr {$y1 + 3.37}]
+via 2 [expr {$right - 0.9}] [expr {$y1 - 3.37}] [expr {$right - 0.1}] [expr {$y1 - 2.75}]
 
 # its substrate ring goes straight down to the ground rail
 set x [expr {$xs - $n / 2.0 * $pitch - 0.57}]
@@ -322,8 +329,8 @@ rect m1 [expr {$xb - 0.385}] [expr {$yc - 2.25}] [expr {$xb - 0.095}] [expr {$yc
 rect m1 [expr {$xb - 0.385}] [expr {$yc - 2.25}] [expr {$xb + 0.34}] [expr {$yc - 1.65}]
 rect via1 [expr {$xb + 0.0}] [expr {$yc - 2.15}] [expr {$xb + 0.3}] [expr {$yc - 1.75}]
 rect m2 [expr {$xb - 0.04}] [expr {$yc - 2.2}] $right [expr {$yc - 1.6}]
-via 2 27.6 [expr {$yc - 2.15}] 28.4 [expr {$yc - 1.65}]
-rect m3 27.5 [expr {$y1 - 3.5}] $right [expr {$yc - 1.6}]
+via 2 [expr {$right - 0.9}] [expr {$yc - 2.15}] [expr {$right - 0.1}] [expr {$yc - 1.65}]
+rect m3 [expr {$right - 1.0}] [expr {$y1 - 3.5}] $right [expr {$yc - 1.6}]
 
 # ground plate across the two nmos rings, down to the rail
 set x1 [expr {$xb + 1.05}]
@@ -364,18 +371,18 @@ rect m4 15.4 [expr {$yc - 1.6}] 27.0 [expr {$yc + 4.25}]
 # ports in subcircuit order
 set index 0
 foreach {name layer x1 y1 x2 y2} [list \
-    G m2 $left [expr {$y1 - 0.5}] -18.0 [expr {$y1 + 0.5}] \
+    G m2 $left [expr {$y1 - 0.5}] -$frame [expr {$y1 + 0.5}] \
     D m3 -8.0 [expr {$y1 + 0.2}] -7.0 [expr {$y1 + 1.2}] \
-    OUT m2 $left [expr {$yc + 0.95}] -18.6 [expr {$yc + 2.45}] \
-    P m2 27.5 [expr {$y1 - 2.45}] $right [expr {$y1 - 0.15}] \
-    F m2 27.5 [expr {$y1 + 0.15}] $right [expr {$y1 + 2.45}] \
+    OUT m2 $left [expr {$yc + 0.95}] [expr {$left + 1.0}] [expr {$yc + 2.45}] \
+    P m2 [expr {$right - 1.0}] [expr {$y1 - 2.45}] $right [expr {$y1 - 0.15}] \
+    F m2 [expr {$right - 1.0}] [expr {$y1 + 0.15}] $right [expr {$y1 + 2.45}] \
     GATE3 m3 14.3 [expr {$top - 1.0}] 15.3 $top \
-    PGATE m2 27.5 [expr {$yc - 1.0}] $right [expr {$yc + 1.0}] \
-    PGRF m2 $left [expr {$yp - 0.5}] -18.6 [expr {$yp + 0.5}] \
-    NB m2 27.5 [expr {$yc - 4.2}] $right [expr {$yc - 3.6}] \
+    PGATE m2 [expr {$right - 1.0}] [expr {$yc - 1.0}] $right [expr {$yc + 1.0}] \
+    PGRF m2 $left [expr {$yp - 0.5}] [expr {$left + 1.0}] [expr {$yp + 0.5}] \
+    NB m2 [expr {$right - 1.0}] [expr {$yc - 4.2}] $right [expr {$yc - 3.6}] \
     HI m3 [expr {$xb + 0.07}] [expr {$top - 1.0}] [expr {$xb + 0.41}] $top \
-    HI_B m3 27.5 [expr {$y1 + 3.5}] $right [expr {$y1 + 5.5}] \
-    VCAS m3 $left [expr {$yc + 2.62}] -18.6 [expr {$yc + 3.3}] \
+    HI_B m3 [expr {$right - 1.0}] [expr {$y1 + 3.5}] $right [expr {$y1 + 5.5}] \
+    VCAS m3 $left [expr {$yc + 2.62}] [expr {$left + 1.0}] [expr {$yc + 3.3}] \
     VDD m4 $left [expr {$yp + 0.2}] 15.8 $top \
     VSS m4 $left 0 $right 10.0 \
 ] {

@@ -36,10 +36,10 @@ xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.15
 
 * input gate resistance
 * the kit's MOS model has no gate resistor and the extraction is capacitance only, so the
-* drawn M1 gate is estimated here at the high-end poly and contact values: 70 fingers of
+* drawn M1 gate is estimated here at the high-end poly and contact values: 100 fingers of
 * 5/0.15 um fed at both ends, rsh w / (12 l) + (neck + licon + mcon) / 2 = 148.7 + 142.5 ohm
-* a finger, 4.2 ohm in parallel, and 0.9 ohm of metal1 and metal2 bars
-rgate GM G 5.1
+* a finger, 2.9 ohm in parallel, and 1.2 ohm of metal1 and metal2 bars
+rgate GM G 4.1
 
 * reuse gate
 * 4 pF from g, bottom plate on pgrf

@@ -1,17 +1,17 @@
 .subckt lna_core G D OUT P F GATE3 PGATE PGRF NB HI HI_B VCAS VDD VSS
 
 * input device
-* 70 fingers of the 5 um bias diode, 5.1 mA and 64 mS at tt. the fingers are one 5 um device
-* with m and mult because the kit bins on total width: one w=350 nf=70 device falls in another
-* bin than the 5 um diode and mirrors 12 % high at tt and 23 % low at ff_cold. mult scales the
-* mismatch draw by 1/sqrt(70), as for 70 separate fingers. junctions are the drawn 0.33 um strips
-* shared between fingers.
-xm1 D G VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33 m=70 mult=70
+* 100 fingers of the 5 um bias diode, sized for the noise figure of the drawn core at ff and
+* 85 c. one 5 um device with m and mult because the kit bins on total width and one wide nf
+* device would leave the bias diode's bin. mult scales the mismatch draw as for separate
+* fingers. junctions are the drawn 0.33 um strips shared between fingers.
+xm1 D G VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.825 as=0.825 pd=5.33 ps=5.33 m=100 mult=100
 
 * current reuse
-* 34 units take 2.7 mA that rl has no headroom for, and their gm adds to m1 because the gate
-* follows g through cc. l=0.2 holds the mirror within 8 % over vsd.
-xmp D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29 m=34 mult=34
+* 52 units, scaled with m1 at the same current a unit. they take the current that rl has no
+* headroom for, and their gm adds to m1 because the gate follows g through cc. l=0.2 holds the
+* mirror within 8 % over vsd.
+xmp D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 ps=5.29 m=52 mult=52
 
 * reuse bias reference
 * 100 uA copy of the bias diode, cascoded like m1 so the reuse current follows the m1 current over
@@ -19,7 +19,7 @@ xmp D PGRF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=0.725 as=0.725 pd=5.29 p
 xmpn PREFN NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.825 as=1.55 pd=5.33 ps=10.62
 * at the main cascode density
 xmpk PGATE VCAS PREFN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.55 as=0.825 pd=10.62 ps=5.33
-* one unit of the reuse device, 1:34
+* one unit of the reuse device, 1:52
 xmpd PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * main cascode
