@@ -3,6 +3,9 @@ CAVRIN noise figure at 2 GHz in the high range
 .include ../netlist/lna.spice
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
+.include ../netlist/range_buf.spice
+.include ../netlist/bias.spice
+.include ../netlist/outbuf.spice
 
 vsupply supply 0 {vdd}
 rpackage supply package 0.2
