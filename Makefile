@@ -64,10 +64,11 @@ signoff: extract
 		signoff run $$config || exit 1; \
 	done
 
-# outside CI: the shortest benches at the corner crossings, and the headroom table
-# from the schematic, which reads device operating points
+# outside CI: the powered benches at the corner crossings (the ESD decks are unpowered,
+# so a supply crossing does not reach them), and the headroom table from the
+# schematic, which reads device operating points
 crossings: extract
-	signoff sim benches/design.toml sparam noise esd_ps esd_nd clamp power system --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/crossings
+	signoff sim benches/design.toml sparam noise clamp power system --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/crossings
 
 headroom:
 	signoff sim benches/design.toml headroom --schematic --corner $(CORNER) --samples 0 --out build/headroom

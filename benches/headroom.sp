@@ -36,6 +36,8 @@ let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb
 echo "sink_hi $&margin" >> headroom.txt
 let rl_drop_hi_v = v(vdd) - v(xdut.out)
 let out_hi_v = v(xdut.out)
+echo "rl_drop_hi_v = $&rl_drop_hi_v"
+echo "out_hi_v = $&out_hi_v"
 
 * low range
 alter vgain dc = 0
@@ -54,10 +56,7 @@ let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb
 echo "sink_lo $&margin" >> headroom.txt
 let rl_drop_lo_v = v(vdd) - v(xdut.out)
 let out_lo_v = v(xdut.out)
-
-echo "rl_drop_hi_v = $&rl_drop_hi_v"
 echo "rl_drop_lo_v = $&rl_drop_lo_v"
-echo "out_hi_v = $&out_hi_v"
 echo "out_lo_v = $&out_lo_v"
 .endc
 .end
