@@ -199,3 +199,151 @@ Tone windows at a step that resolves the tone
    -71.5 dBc (signoff sim of system and sparam, schematic, tt). The reference
    current now rises with the supply, and settling is judged against the mean
    gate voltage over the next window.
+
+Drawn core
+----------
+
+The runs named here are `signoff run signoff/cavrin.toml` (and `signoff sim` of
+single benches of it) on the extracted core unless the schematic is named.
+"Extracted" means the project's own netlist of cavrin_core
+(build/extract/cavrin_core.spice), with each bus leg at its total from the
+drawing.
+
+Gate peak with the diode on-resistance
+   With 1.11 ohm of diode on-resistance in each leg, the value of the kit's ESD
+   diode subcircuits, the planned legs of 2.5 to 3.8 ohm put the input gate at
+   3.71 V (PS) and 3.73 V (ND) at ss and 85 C on the schematic, over the 3.6 V
+   limit, with the rail at 1.81 V. The clamp NMOS was doubled to 6000 um
+   (300 fingers of 20 um). The schematic then read 3.27 V with the rail at
+   1.61 V, the ramp current 3.6 uA and the leakage 0.026 uA at ff and 85 C.
+
+Weak p-tap contacts in the first drawn pairs
+   The first drawn pairs had one licon column on each 0.17 um p-tap, and a p+
+   licon is 840 ohm at the high-end value. The VSS legs totalled 4.36 ohm (pad)
+   and 5.83 ohm (core), and ND put the gate at 4.32 V with the doubled clamp
+   (schematic with those legs). The taps beside the pw2nd stripes are now
+   0.95 um wide with three licon columns, and the pd2nw n-taps 0.59 um with
+   two. The legs are 2.13 (VDD, pad), 2.60 (VSS, pad), 2.85 (VDD, core) and
+   3.32 ohm (VSS, core), and the gate peaks at 2.95 V (PS) and 3.09 V (ND) at
+   ss and 85 C, extracted.
+
+Gate resistance of M1
+   The generator contacts each finger at one end at L = 0.15 um, which gave
+   13.6 ohm at the gate. A poly and local-interconnect comb adds a contact at
+   the open end of every finger, which brings 70 fingers to 5.1 ohm and
+   100 fingers to 4.1 ohm at the high-end poly and contact values, for about
+   9 fF more at the gate. The estimate sits in lna as rgate.
+
+Floating nodes in the extraction
+   Every bench of the first extracted run noted an operating point found only
+   by ngspice's transient fallback, with a singular matrix at a metal4 node.
+   Magic extracts the body of each metal-resistor marker as a node that only
+   capacitors reach. scripts/core_netlist.tcl leaves out the capacitors that
+   Magic marks as on a floating node, about 2.5 fF in all.
+
+Diode units in Magic's netlist
+   With `ext2spice scale off` Magic writes a diode's perimeter in pm and its
+   area in pm2 (perim=1.73e+07 for 17.3 um). scripts/core_netlist.tcl
+   converts them to um and um2, and refuses values that are already small.
+
+Net selection over the isolated substrate
+   `select net` at a point of the pad pair's IO bar selected its VSS net,
+   because the isosub layer lies under every point of the pair and is taken
+   first. scripts/extract_core.tcl erases isosub in a flattened copy before it
+   selects the nets of the legs. The extraction itself keeps the pairs
+   isolated.
+
+Input match of the drawn core
+   The drawn core adds about 125 fF of IO wiring at the pad, 76 fF at the
+   core node, 290 fF at the cascode node d and 89 fF at the gate. With the
+   first cut's Rf of 500 ohm and a line of 58 ps the worst S11 read -8.1 dB
+   (ss_hot and ff_hot) and S11 at 2 GHz -16.0 dB at tt, with 37 ohm seen at
+   2 GHz. Three sets were run at every corner against the -10 dB budget:
+   Rf 440 ohm, 9 fF across it and a 50 ps line read -10.19 dB worst (ss_hot)
+   with the noise figure at 5.54 dB (ff_hot, over the limit); Rf 470 ohm with
+   M1 at 90 fingers read -8.74 dB; Rf 470 ohm with M1 at 100 fingers, kept,
+   reads -8.08 dB (ff_hot), -20.24 dB at 2 GHz at tt. The budget stays open
+   in signoff/pending. A line delay of 44 ps moved the worst S11 at ff_hot to
+   -8.73 dB but S11 at 2 GHz at tt to -17.3 dB.
+
+Noise figure of the drawn core
+   With Rf at 440 ohm the extracted core read 5.54 dB at ff and 85 C, over the
+   5 dB limit. At that corner M1 gave 31 % of the output noise, the source
+   28 %, Rf 12 %, the reuse device 6 %, the buffer 8 % and the gate resistance
+   4 %. Three attempts were run: Rf of 470 and 500 ohm read 5.44 and 5.34 dB;
+   M1 at 90 fingers and the reuse device at 46 read 4.97 dB with Rf of 470 ohm;
+   M1 at 100 fingers and the reuse device at 52, kept, read 4.94 dB with Rf of
+   470 ohm, at 22.9 mW. The 4.5 dB budget stays open.
+
+Low-range gain over mismatch
+   The low range spreads 4.97 dB over the corners (-2.52 dB at ff_hot to
+   2.45 dB at ss_cold, extracted), and mismatch adds up to 0.6 dB at ss_cold
+   and 1.1 dB at ff_hot over 30 seeds. Three settings of Rp were run with
+   mismatch: 195 ohm with M1 at 70 fingers read 3.02 dB at ss_cold and
+   -4.01 dB at ff_hot; 150 ohm with M1 at 100 fingers, kept, 3.08 and
+   -3.56 dB; 165 ohm 3.64 dB at ss_cold, with the plain row missed at 3.01 dB.
+   The total spread of 6.6 dB does not fit the 6 dB window, so the two
+   mismatch rows stand as out of reach in signoff/pending.
+
+Pad node capacitance
+   The first drawn pad pair put 140 fF of wiring on the IO node, 37 fF of it
+   from metal2 over the tap stripes. That metal2 was dropped and the stripes
+   shortened to 8 um (115 fF), and the wider taps of the final pair bring it
+   to 125 fF, so the pad node holds about 395 fF against the 350 fF budget.
+
+Drawn trigger
+   The clamp's wiring adds about 0.5 pF on the trigger node, which raised the
+   extracted time constant to 1.45 us. The resistor was shortened to an
+   extracted l of 150.425 um, giving 1.38 us at tt and 1.06 us at ff_cold
+   (extracted clamp alone).
+
+Model bin of the driver
+   The driver PMOS written as one w=1600 nf=160 device has no model bin
+   (the pfet_01v8_hvt bins stop at 1010 um of total width), so the clamp's
+   schematic did not simulate alone. It is written as two w=800 nf=80 lines.
+
+Corner crossings
+   `make crossings` ran sparam, noise, clamp, power and system once on the
+   extracted core at ss, -40 C and 1.98 V; ff, 85 C and 1.62 V; ss with res
+   and cap low at 1.62 V and 85 C; and ff with res and cap high at 1.98 V and
+   -40 C. The ESD decks are unpowered and were not run there. The figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - S11 hi / lo (dB)
+        - S21 hi / lo (dB)
+        - NF (dB)
+        - power (mW)
+        - clamp ramp (uA)
+      * - ss, -40 C, 1.98 V
+        - -10.79 / -10.45
+        - 17.14 / 3.10
+        - 2.96
+        - 26.2
+        - 6.0
+      * - ff, 85 C, 1.62 V
+        - -6.78 / -8.07
+        - 9.76 / -4.55
+        - 5.67
+        - 18.1
+        - 3.4
+      * - ss, res and cap low
+        - -9.31 / -9.99
+        - 12.52 / -1.00
+        - 5.004
+        - 20.9
+        - 3.7
+      * - ff, res and cap high
+        - -8.70 / -9.98
+        - 16.05 / 2.15
+        - 2.78
+        - 25.2
+        - 5.0
+
+   The transient gains follow S21 within 0.06 dB and settling stays under
+   0.94 us. The misses (S11, the low-range gain and NF at ff, 85 C and
+   1.62 V; the low-range gain at ss, -40 C and 1.98 V; NF at ss with the
+   passives low) are listed in signoff/pending, not mended yet. The power
+   row is judged at tt only.
