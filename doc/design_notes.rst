@@ -259,29 +259,30 @@ Input match of the drawn core
    first cut's Rf of 500 ohm and a line of 58 ps the worst S11 read -8.1 dB
    (ss_hot and ff_hot) and S11 at 2 GHz -16.0 dB at tt, with 37 ohm seen at
    2 GHz. Three sets were run at every corner against the -10 dB budget:
-   Rf 440 ohm, 9 fF across it and a 50 ps line read -10.19 dB worst (ss_hot)
-   with the noise figure at 5.54 dB (ff_hot, over the limit); Rf 470 ohm with
-   M1 at 90 fingers read -8.74 dB; Rf 470 ohm with M1 at 100 fingers, kept,
+   Rf 395 ohm, 9 fF across it and a 50 ps line read -10.19 dB worst (ss_hot)
+   with the noise figure at 5.54 dB (ff_hot, over the limit); Rf 450 ohm with
+   M1 at 90 fingers read -8.74 dB; Rf 420 ohm with M1 at 100 fingers, kept,
    reads -8.08 dB (ff_hot), -20.24 dB at 2 GHz at tt. The budget stays open
    in signoff/pending. A line delay of 44 ps moved the worst S11 at ff_hot to
    -8.73 dB but S11 at 2 GHz at tt to -17.3 dB.
 
 Noise figure of the drawn core
-   With Rf at 440 ohm the extracted core read 5.54 dB at ff and 85 C, over the
+   With Rf at 395 ohm the extracted core read 5.54 dB at ff and 85 C, over the
    5 dB limit. At that corner M1 gave 31 % of the output noise, the source
    28 %, Rf 12 %, the reuse device 6 %, the buffer 8 % and the gate resistance
-   4 %. Three attempts were run: Rf of 470 and 500 ohm read 5.44 and 5.34 dB;
-   M1 at 90 fingers and the reuse device at 46 read 4.97 dB with Rf of 470 ohm;
-   M1 at 100 fingers and the reuse device at 52, kept, read 4.94 dB with Rf of
-   470 ohm, at 22.9 mW. The 4.5 dB budget stays open.
+   4 %. Three attempts were run: Rf of 420 and 450 ohm read 5.44 and 5.34 dB;
+   M1 at 90 fingers and the reuse device at 46 read 4.97 dB with Rf of 450 ohm
+   and 5.03 dB with 420 ohm; M1 at 100 fingers and the reuse device at 52,
+   kept, read 4.94 dB with Rf of 420 ohm, at 22.9 mW. The 4.5 dB budget stays
+   open.
 
 Low-range gain over mismatch
    The low range spreads 4.97 dB over the corners (-2.52 dB at ff_hot to
    2.45 dB at ss_cold, extracted), and mismatch adds up to 0.6 dB at ss_cold
    and 1.1 dB at ff_hot over 30 seeds. Three settings of Rp were run with
-   mismatch: 195 ohm with M1 at 70 fingers read 3.02 dB at ss_cold and
-   -4.01 dB at ff_hot; 150 ohm with M1 at 100 fingers, kept, 3.08 and
-   -3.56 dB; 165 ohm 3.64 dB at ss_cold, with the plain row missed at 3.01 dB.
+   mismatch: 205 ohm with M1 at 70 fingers read 3.02 dB at ss_cold and
+   -4.01 dB at ff_hot; 140 ohm with M1 at 100 fingers, kept, 3.08 and
+   -3.56 dB; 155 ohm 3.64 dB at ss_cold, with the plain row missed at 3.01 dB.
    The total spread of 6.6 dB does not fit the 6 dB window, so the two
    mismatch rows stand as out of reach in signoff/pending.
 

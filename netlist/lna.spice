@@ -25,13 +25,13 @@ xcf1 GM FGATE sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 xcf2 F OUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 * 2 kohm, F - 1 near 0.025. at 5 kohm the gate bias rings for over 1 us after a range change.
 xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
-* about 470 ohm. with the drawn core's capacitance at d and g, 500 ohm left the input
-* resistance seen through the line at 37 ohm at 2 GHz and the worst S11 at -8.1 dB; less
-* than 440 ohm costs noise figure at ff and 85 C
+* about 420 ohm. with the drawn core's capacitance at d and g, 500 ohm left the input
+* resistance seen through the line at 37 ohm at 2 GHz and the worst S11 at -8.1 dB; 400 ohm
+* or less costs noise figure at ff and 85 C
 xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=2.45
 * 9 fF across rf: 20 fF or more lowered both the gain and the worst S11 of the drawn core
 xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* about 150 ohm, 115 ohm with rf and the switch; centres the low range over corners
+* about 140 ohm, 105 ohm with rf and the switch; centres the low range over corners
 xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.15
 
 * input gate resistance
