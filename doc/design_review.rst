@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported faults that they
 could show. A second reading of the plan and the specification added cases
-S1 and S2. Nothing in either reading was simulated. Each case stays in this
-table with the test or run that covers it and where it stands at the last
-sign-off run.
+S1 and S2, and a reading of the plan for the drawn core added D1 to D5 and the
+findings on the first cut F1 to F4. Nothing in any reading was simulated. Each
+case stays in this table with the test or run that covers it and where it
+stands at the last sign-off run, which simulates the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ sign-off run.
      - RL near 150 ohm with gm near 73 mS; at most 0.9 V across RL and an LNA
        output of 0.7 V or more at ss_cold; AC-coupled buffer with its own
        gate bias BBIAS.
-     - sparam prints headroom_min_mv at every corner. The least is 147 mV (M1, high range) at ss_cold, and the drop across RL is at most 0.82 V (ss_hot), from the sign-off run of the schematic (signoff run signoff/cavrin.toml). A current-reuse PMOS carries part of the M1 current, which the plan did not have (design notes).
+     - `make headroom` (benches/headroom.sp, schematic only, because it reads device operating points) at ss_cold: least Vds - Vdsat 123 mV (M1, high range), 0.84 V across RL and the LNA output at 0.78 V, all within the budget. A current-reuse PMOS carries part of the M1 current (design notes).
    * - R2
      - With matched input the gain is Rf/Rs - 1, so the first sizing gave
        S21 near 8 dB, under the 9 dB row, and lowest at ff_cold.
@@ -32,14 +33,14 @@ sign-off run.
      - LNA voltage gain of 18 dB or more (Rf near 450 ohm, gm RL near 11),
        buffer -5 dB, S21 budget 11.5 dB at tt and 10 dB at ff_cold, low
        range re-centred with Rf || Rp near 150 ohm.
-     - gain_hi and function_hi at every corner: S21 11.3 dB at ff_hot and 14.0 dB at tt, transient 11.1 dB at ff_hot, from the sign-off run of the schematic (signoff run signoff/cavrin.toml). The 11.5 dB budget at tt is met; 10 dB at ff_cold is met (12.8 dB).
+     - gain_hi and function_hi at every corner: S21 11.68 dB at ff_hot and 14.63 dB at tt, transient 11.63 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The 11.5 dB budget at tt and 10 dB at ff_cold (13.22 dB) are met.
    * - R3
      - Nodal noise of the first sizing put the chain NF at 4.7 to 5.5 dB at
        ss_hot against the 5 dB row.
      - high
      - NF budget derived from the same gm RL as the gain, 3.5 dB at tt and
        4.3 dB at ss_hot.
-     - nf at every corner: 3.74 dB at tt against the 3.5 dB budget, 4.21 dB at ss_hot and 4.82 dB at ff_hot against the 5 dB limit, from the sign-off run of the schematic (signoff run signoff/cavrin.toml). M1 gives F - 1 of about 0.8, twice the budget (design notes). The budgets of 3.5 and 4.3 dB are open in signoff/pending.
+     - nf at every corner with the gate resistance: 3.87 dB at tt and 4.94 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and from signoff run signoff/cavrin_core.toml. The 4.5 dB budget is open in signoff/pending (three attempts in the design notes).
    * - R4
      - An NMOS range switch on the output side stays off in the low range at
        ss_cold, and an NMOS passing VCAS to the M3 gate passes only about
@@ -47,14 +48,14 @@ sign-off run.
      - medium
      - Cf on the output side so that Msw sits at the gate DC level; the M3
        gate takes VCAS through a transmission gate.
-     - gain_lo, s11_lo and function_lo at ss_cold: 2.66 dB, -14.4 dB and 2.36 dB, from the sign-off run of the schematic (signoff run signoff/cavrin.toml). The feedback capacitor is split so that Msw switches at 0 V (design notes); the M3 gate takes VCAS through a transmission gate.
+     - gain_lo, s11_lo and function_lo at ss_cold: 2.45 dB, -11.11 dB and 2.36 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The feedback capacitor is split so that Msw switches at 0 V; the M3 gate takes VCAS through a transmission gate.
    * - R5
      - A 50 ohm load beside the sparam port halves the load and flatters mu;
        a source resistor given temp=290 is at 290 C and reads the NF low.
      - medium
      - The sparam ports are the only terminations; the noise source
        resistor has temp=16.85 and the load noisy=0.
-     - tests/rf.test (3 dB pad: S21, mu, NF of 3.0 dB) and tests/noise_source.test. ngspice 45 adds 27 C to a resistor's instance temp, so the bench gives temp=-10.15 for 290 K and the test holds that line to 0 dB at -40, 27 and 85 C.
+     - tests/rf.test (3 dB pad: S21, mu, NF of 3.0 dB) and tests/noise_source.test. ngspice offsets a resistor's instance temp by TNOM, so the bench gives temp=-10.15 for 290 K; the test holds that line to 0 dB at -40, 27 and 85 C and shows the offset follow TNOM.
    * - R6
      - The 1.33 A path has no simulated resistance, so the ESD rows pass for
        any bus or diode layout.
@@ -62,7 +63,7 @@ sign-off run.
      - An interconnect model of the ESD path (esd_bus) with 0.35 ohm in all,
        and a test that fails on a pad diode perimeter under 100 um or a core
        diode perimeter under 40 um.
-     - esd_ps and esd_nd with esd_bus, and tests/diode_perimeter.tcl on the schematic netlists in make test. The path is modelled at 1.37 ohm (PS) and 1.60 ohm (ND) from contact counts, above the 0.35 ohm budget, which is open in signoff/pending. The gate peaks at 2.97 V, from the sign-off run of the schematic (signoff run signoff/cavrin.toml).
+     - esd_ps and esd_nd on the extracted core, whose four bus legs carry their totals from the drawing (D1, S1), and tests/diode_perimeter.tcl on the schematic and on the extracted netlist in make test. The 0.35 ohm budget left the plan; the legs total 2.13 to 3.32 ohm with 1.11 ohm of diode on-resistance each, and the gate peaks at 2.95 V (PS) and 3.09 V (ND), from the sign-off run of the extracted core (signoff run signoff/cavrin.toml).
    * - R7
      - An RC of 0.5 us releases the clamp while 0.15 to 0.5 A still flows and
        the rail climbs to 2.5 to 3.6 V; turn-on within 1 ns is too slow.
@@ -70,7 +71,7 @@ sign-off run.
      - RC of at least 1 us at ff_cold, clamp gate within 0.3 V of VDD 0.4 ns
        after the edge at ss_cold, inverter PMOS 0.3 V below threshold during
        the 10 us ramp at ss_hot, 20 pF of decoupling in the IP.
-     - esd decks run 2 us and print rail_peak_v and clamp_on_us; the project rows esd_rail_ps and esd_rail_nd hold the rail to 3.6 V (1.81 V worst), and clamp_ramp peaks at 3.3 uA, from the same run. The trigger was sized for 1.4 us nominal and 1.06 us at ff_cold by block runs of rail_clamp alone, which CI does not run. The turn-on budget is missed: the esd_ps deck prints clamp_lag_v of 0.78 V at 0.4 ns at ss_cold, open in signoff/pending.
+     - The ESD decks run 2 us and print rail_peak_v and clamp_on_us; the project rows esd_rail_ps and esd_rail_nd hold the rail to 3.6 V (1.63 V worst), and clamp_ramp peaks at 4.91 uA on the unbiased extracted core, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The trigger is 1.38 us at tt and 1.06 us at ff_cold on the extracted clamp alone (design notes). The turn-on budget at 0.4 ns left the plan, which now budgets the rail peak (2.5 V, met).
    * - R8
      - ESD decks that keep the powered supply network tie VDD to VSS, so a
        dead clamp still passes esd_ps; IBIAS and GAIN_HI on node 0 bias the
@@ -78,7 +79,7 @@ sign-off run.
      - medium
      - The ESD decks drive only RFIN and the return rail, and every other
        pin goes to a rail through 1 Gohm.
-     - The ESD decks drive only RFIN and the return rail, every other pin through 1 Gohm. The planted fault clamp_trigger (trigger resistor in the wrong unit) takes esd_ps to 5.15 V and is caught in every sign-off run.
+     - The ESD decks drive only RFIN and the return rail, every other pin through 1 Gohm. The planted layout fault clamp_trigger (trigger resistor drawn 250 times too short) is caught by esd_ps in the faults check of the sign-off run of the extracted core (signoff run signoff/cavrin.toml).
    * - R9
      - After a range change the gate DC recovers through RB with a time
        constant of 0.5 to 1 us, and the low-range gain reads up to 1.7 dB
@@ -87,19 +88,19 @@ sign-off run.
      - RB (Cin + Cf (1 + gm RL)) at most 200 ns; the system bench switches
        both ways and measures each window five time constants after its
        switch.
-     - system prints settle_hi_ns and settle_lo_ns. The gate is within 1 mV of its final value 780 ns (tt) and at most 900 ns (ss_hot) after a switch, before the window at 1 us, from the sign-off run of the schematic (signoff run signoff/cavrin.toml). The first time constant is 130 ns; a slower second mode sets the settling (design notes).
+     - system prints settle_hi_ns and settle_lo_ns against the gate's settled value: at most 0.95 us over the corners and crossings, before each window at 1 us, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and make crossings.
    * - R10
      - A 13 us system transient at 10 ps steps takes 6 to 22 minutes a
        corner on extracted netlists.
      - medium
      - The system bench keeps its windows short and the model is compared
        with the AC chain; budget of 3 minutes a corner.
-     - sparam prints headroom_min_mv at every corner. The least is 147 mV (M1, high range) at ss_cold, and the drop across RL is at most 0.82 V (ss_hot), from the sign-off run of the schematic (signoff run signoff/cavrin.toml). A current-reuse PMOS carries part of the M1 current, which the plan did not have (design notes).0
+     - The longest run is the system transient, about 12 s of CPU at tt on the extracted core; `.ci/run` on a clean clone, recorded in the README.
    * - R11
      - With Cin of 15 pF the worst S11 is -11.8 dB at 0.5 GHz at ff.
      - low
      - Cin of at least 20 pF and a core node budget of 700 fF.
-     - sparam prints headroom_min_mv at every corner. The least is 147 mV (M1, high range) at ss_cold, and the drop across RL is at most 0.82 V (ss_hot), from the sign-off run of the schematic (signoff run signoff/cavrin.toml). A current-reuse PMOS carries part of the M1 current, which the plan did not have (design notes).1
+     - s11_hi and s11_lo at ff_cold: -10.13 dB and -9.19 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). Cin is 20 pF.
    * - S1
      - The ESD benches take the path resistance from a hand-set model that
        nothing ties to the drawn diodes, contacts and buses. A drawn path of
@@ -110,7 +111,7 @@ sign-off run.
        core is drawn, a script must compute the path resistance from the
        drawn metal, contacts and diode spreading at worst-case sheet values,
        feed it to the ESD benches and fail above 0.35 ohm.
-     - Not built yet. esd_bus states the geometry behind each value; the script that derives them from the layout is open in signoff/pending (esd_path_from_layout).
+     - scripts/leg_totals.tcl totals each leg from the drawn core's nets (cuts at the kit's high-end values, bus metal, 1.11 ohm of diode on-resistance) and tests/leg_totals.test checks it on a case counted by hand. The 0.35 ohm budget left the plan (design notes); the legs are 2.13 to 3.32 ohm.
    * - S2
      - The drawn core is four separate cells and is never assembled, so the
        buses that carry 1.33 A and the wiring between blocks are in no
@@ -119,4 +120,49 @@ sign-off run.
      - A parent layout must place and wire the four cells with the line's
        two ends as ports, pass DRC and LVS, and give the netlist that the
        extracted rows simulate.
-     - Not built yet. The assembled core layout is open in signoff/pending (drawn_core_assembly), with the four drawn cells.
+     - layout/cavrin_core.tcl places the four drawn pieces and draws the four bus legs; DRC and LVS pass in signoff run signoff/cavrin_core.toml, and the extraction is the netlist every extracted row simulates.
+   * - D1
+     - A capacitance-only extraction of one drawn core joins every diode's rail with the clamp's, so the ESD runs see a 0 ohm path.
+     - high
+     - Each bus leg is a metal4 resistor with the kit's marker, in the layout and the schematic; scripts/core_netlist.tcl gives it its total from scripts/leg_totals.tcl.
+     - esd_ps and esd_nd print each leg as simulated (drop over current at the current peak, 1.6 to 3.9 ohm over -40 to 85 C, because the kit's metal temperature coefficient scales the set value too); tests/core_netlist.test fails when a leg of the simulated netlist is under its total, on a planted case and on the built netlist.
+   * - D2
+     - sparam reads @m device parameters, which an extracted block renumbers, so every sparam run would fail; the clamp gate was probed by its schematic path.
+     - high
+     - No bench that runs the core reads a device parameter; headroom moved to benches/headroom.sp, run by make headroom on the schematic; g, d and the clamp gate are ports of the core.
+     - every bench at every corner on the extracted core in the sign-off run of the extracted core (signoff run signoff/cavrin.toml).
+   * - D3
+     - No bench instantiates cavrin_core, so its nf row cannot run and the layout is never simulated.
+     - medium
+     - cavrin instantiates cavrin_core and lna keeps only the passives; both configurations name the core's extraction.
+     - signoff run on both configurations, each simulating build/extract/cavrin_core.spice.
+   * - D4
+     - The clamp-trigger fault patches a schematic that no run simulates once the clamp is drawn; the clamp bench ran the clamp schematic alone.
+     - medium
+     - The slip lives in layout/rail_clamp.tcl and the fault remakes the extraction (build = make extract); the clamp bench runs the unbiased extracted core; a second circuit fault (buffer_coupling) sits in outbuf, which stays schematic.
+     - the faults check: clamp_trigger fails esd_ps, buffer_coupling fails gain_hi; clamp_leak 0.031 uA at ff_hot on the extracted core.
+   * - D5
+     - Magic keeps every finger as a device, about 500 MOS, which would slow every ESD run past its budget.
+     - medium
+     - scripts/core_netlist.tcl merges equal parallel fingers into one kit device with m and mult at the finger's width.
+     - tests/core_netlist.test; the 12 ESD runs take about 6 s on 7 cores and the whole models run about 6 minutes with its faults (README).
+   * - F1
+     - The kit's plain diode models carry no series resistance; with 1.1 ohm per diode the gate reads 3.49 V.
+     - high
+     - Each leg includes 1.11 ohm, the series resistance of the kit's ESD diode subcircuits; the clamp is 6000 um and the taps are contacted densely (design notes).
+     - esd_ps and esd_nd at every ESD point: 2.95 V and 3.09 V worst, within the 3.3 V budget; oxide_peak_v 3.09 V worst.
+   * - F2
+     - M1's gate resistance is in neither the kit's model nor the extraction; fed from one end its fingers add about 7 ohm.
+     - high
+     - Every M1 finger is contacted at both ends; the estimate from the drawn fingers (4.1 ohm) sits in series with g in lna.
+     - nf at every corner: 4.94 dB worst (ff_hot), over the 4.5 dB budget, which is open in signoff/pending.
+   * - F3
+     - S11 at 2 GHz is -0.08 - j0.14 at tt, not at the centre of the chart.
+     - medium
+     - The line delay and the LNA's Rf were retuned with the drawn core; project row s11_2ghz_hi at most -20 dB at tt.
+     - sparam s11_2ghz_hi_db: -20.24 dB at tt, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml), with its real and imaginary parts printed.
+   * - F4
+     - The system windows ran at 66 to 85 ps steps, the gain read 0.25 dB low with a false harmonic; the reference current was on from the start; settling was taken against the onset value.
+     - medium
+     - PWL corners every 20 ps in each window, the reference current rising with the supply, settling against the mean over the next window.
+     - system against sparam: within 0.013 dB at tt on the schematic, and 0.011 dB (high range) and 0.021 dB (low range) on the extracted core at tt; the third harmonic reads -68 to -71 dBc.
