@@ -95,7 +95,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - medium
      - The system bench keeps its windows short and the model is compared
        with the AC chain; budget of 3 minutes a corner.
-     - The longest run is the system transient, about 12 s of CPU at tt on the extracted core; `.ci/run` on a clean clone, recorded in the README.
+     - The longest run is the system transient, 28 s of CPU at ss_cold on the extracted core (signoff sim of system alone), within the 3-minute budget; the time of `.ci/run` on a clean clone is recorded in the README.
    * - R11
      - With Cin of 15 pF the worst S11 is -11.8 dB at 0.5 GHz at ff.
      - low

@@ -1,9 +1,9 @@
 .subckt line70 A B VSS
 
-* tau of 50 ps with the drawn pad pair and the amplifier behind the line puts the high-range
-* S11 at 2 GHz at -20.2 dB at tt (sparam, extracted core); rtotal gives 0.20 dB of loss at 3 GHz
-* between 70 ohm terminations (tests/line70.test runs it)
-.param z0=70 tau=50p rtotal=3.2 sections=12
+* tau of 44 ps with the drawn pad pair and the amplifier behind the line holds the worst S11
+* of the band at ss and at ff, 85 C; rtotal gives 0.20 dB of loss at 3 GHz between 70 ohm
+* terminations (tests/line70.test runs it)
+.param z0=70 tau=44p rtotal=3.2 sections=12
 .param lsection={z0*tau/sections} csection={tau/z0/sections} rsection={rtotal/sections}
 
 c0 A VSS {csection/2}

@@ -29,8 +29,9 @@ xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
 * resistance seen through the line at 37 ohm at 2 GHz and the worst S11 at -8.1 dB; 400 ohm
 * or less costs noise figure at ff and 85 C
 xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=2.45
-* 9 fF across rf: 20 fF or more lowered both the gain and the worst S11 of the drawn core
-xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 20 fF across rf lowers the input resistance near 3 GHz at ss and 85 C, where the output
+* pole lifts it; 9 fF left the worst S11 of the drawn core at -7.8 dB there
+xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * about 140 ohm, 105 ohm with rf and the switch; centres the low range over corners
 xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.15
 

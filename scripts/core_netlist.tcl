@@ -8,9 +8,9 @@
 # two channel nets in either order) merge into one kit device with m=N mult=N at the
 # finger's width, so the model bin and the mismatch draw of the array are kept. Magic
 # writes a diode's perim in pm and its area in pm2, which become um and um2 here, the
-# units of the kit's models under their scale of 1e-6. A capacitor that Magic marks as
-# on a floating node (the body of a metal-resistor marker, which no device terminal
-# reaches) is left out, because ngspice finds no operating point with such a node.
+# units of the kit's models under their scale of 1e-6. A capacitor on a node that no
+# device and no port reaches (the body of a metal-resistor marker) is left out, because
+# ngspice finds no operating point with such a node.
 
 namespace eval ::core_netlist {
     # leg name, the net at the pair's end and the rail it reaches
@@ -137,6 +137,7 @@ proc ::core_netlist::write {magicText totals} {
     set groups [dict create]
     set order {}
     set legsFound [dict create]
+    set reached [reached [cards [string trimright $magicText]]]
 
     foreach card [cards [string trimright $magicText]] {
         set trimmed [string trim $card]
@@ -236,8 +237,9 @@ proc ::core_netlist::write {magicText totals} {
                 lappend output "$trimmed r=[format_number [dict get $totals $leg]]"
             }
             c* {
-                if {[string match {*\$ \*\*FLOATING*} $trimmed]} {
-                    lappend output "* left out, on a floating node: $trimmed"
+                lassign [regexp -all -inline {\S+} $trimmed] name first second
+                if {![dict exists $reached $first] || ![dict exists $reached $second]} {
+                    lappend output "* left out, on a node no device reaches: $trimmed"
                 } else {
                     lappend output $card
                 }
@@ -259,6 +261,28 @@ proc ::core_netlist::write {magicText totals} {
         }
     }
     return [join $output \n]\n
+}
+
+# the nets that a port or a device terminal reaches
+proc ::core_netlist::reached {cards} {
+    set nets [dict create]
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} [string trim $card]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            foreach net [lrange $words 2 end] {
+                dict set nets $net 1
+            }
+        } elseif {[string match {[xr]*} $first]} {
+            foreach word [lrange $words 1 end] {
+                if {[string match *=* $word] || [string match sky130_fd_pr__* $word]} {
+                    break
+                }
+                dict set nets $word 1
+            }
+        }
+    }
+    return $nets
 }
 
 proc ::core_netlist::diode {name nodes model parameters} {

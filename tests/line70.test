@@ -29,7 +29,7 @@ test line70-loss {0.2 dB of loss at 3 GHz as a matched line} -body {
     expr {abs($loss + 0.2) < 0.02}
 } -result 1
 
-test line70-delay {the delay is the model's tau of 50 ps} -body {
+test line70-delay {the delay is the model's tau of 44 ps} -body {
     lassign [lineRun] loss delay
-    expr {abs($delay - 50e-12) < 1e-12}
+    expr {abs($delay - 44e-12) < 1e-12}
 } -result 1

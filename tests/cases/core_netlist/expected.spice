@@ -8,7 +8,9 @@ R3 VSSC VSS sky130_fd_pr__res_generic_m4 w=20 l=40 r=3.8
 X9 VSSP PAD sky130_fd_pr__diode_pw2nd_05v5 perim=186.3 area=57.2
 C0 G VSS 1.5f
 C1 D VSS 2f
-* left out, on a floating node: C2 m4_0_19000# VSSP 1.61017f $ **FLOATING
+* left out, on a node no device reaches: C2 m4_0_19000# VSSP 1.61017f $ **FLOATING
+C3 G VSSP 0.5f $ **FLOATING
+* left out, on a node no device reaches: C4 m4_46300_2600# VDD 2.6f
 X0 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7 as=1.166667 pd=5.3 ps=8.833333 w=5 l=0.15 m=3 mult=3
 X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7 as=0.7 pd=5.3 ps=5.3 w=4 l=0.15
 X4 D G VDD VDD sky130_fd_pr__pfet_01v8 ad=0.7 as=0.7 pd=5.3 ps=5.3 w=5 l=0.2

@@ -14,4 +14,6 @@ X9 VSSP PAD sky130_fd_pr__diode_pw2nd_05v5 perim=1.863e+08 area=5.72e+13
 C0 G VSS 1.5f
 C1 D VSS 2f
 C2 m4_0_19000# VSSP 1.61017f $ **FLOATING
+C3 G VSSP 0.5f $ **FLOATING
+C4 m4_46300_2600# VDD 2.6f
 .ends
