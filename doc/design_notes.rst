@@ -238,8 +238,20 @@ Floating nodes in the extraction
    Every bench of the first extracted run noted an operating point found only
    by ngspice's transient fallback, with a singular matrix at a metal4 node.
    Magic extracts the body of each metal-resistor marker as a node that only
-   capacitors reach. scripts/core_netlist.tcl leaves out the capacitors that
-   Magic marks as on a floating node, about 2.5 fF in all.
+   capacitors reach. Leaving out the capacitors that Magic marks as floating
+   missed two marker bodies, whose operating point then came from the
+   transient fallback and moved from run to run: the worst S11 at ss_hot read
+   -8.11 dB in one sign-off run and -7.83 dB in the next. scripts/core_netlist.tcl
+   now leaves out every capacitor on a node that no device and no port
+   reaches, about 60 fF, and no bench falls back to a transient operating
+   point.
+
+Substrate node of the extraction
+   Magic names the substrate node of the whole core VSSP, the first isolated
+   substrate it meets, so the wiring capacitance of lna_core and the core pair
+   to the substrate (116 fF at d, 65 fF at g) lands on VSSP. VSSP reaches VSS
+   through its 2.6 ohm leg, which is far below the reactance of those
+   capacitors at 2 GHz, so the RF rows see them as grounded.
 
 Diode units in Magic's netlist
    With `ext2spice scale off` Magic writes a diode's perimeter in pm and its
@@ -258,13 +270,15 @@ Input match of the drawn core
    core node, 290 fF at the cascode node d and 89 fF at the gate. With the
    first cut's Rf of 500 ohm and a line of 58 ps the worst S11 read -8.1 dB
    (ss_hot and ff_hot) and S11 at 2 GHz -16.0 dB at tt, with 37 ohm seen at
-   2 GHz. Three sets were run at every corner against the -10 dB budget:
-   Rf 395 ohm, 9 fF across it and a 50 ps line read -10.19 dB worst (ss_hot)
-   with the noise figure at 5.54 dB (ff_hot, over the limit); Rf 450 ohm with
-   M1 at 90 fingers read -8.74 dB; Rf 420 ohm with M1 at 100 fingers, kept,
-   reads -8.08 dB (ff_hot), -20.24 dB at 2 GHz at tt. The budget stays open
-   in signoff/pending. A line delay of 44 ps moved the worst S11 at ff_hot to
-   -8.73 dB but S11 at 2 GHz at tt to -17.3 dB.
+   2 GHz. Three sets were run at every corner against the -10 dB budget and
+   the -20 dB centring row: Rf 395 ohm, 9 fF across it and a 50 ps line read
+   -10.19 dB worst (ss_hot) with the noise figure at 5.54 dB (ff_hot, over the
+   limit); Rf 420 ohm with M1 at 100 fingers, 9 fF and 50 ps read -20.2 dB at
+   2 GHz at tt but -7.81 dB at ss_hot, over the -8 dB limit, once the
+   operating point was solved without the transient fallback; no capacitor
+   and a 46 ps line read -7.62 dB there. The kept set, 20 fF across Rf and a
+   44 ps line, reads -8.34 dB worst (ss_hot) and -17.2 dB at 2 GHz at tt. The
+   budget and the centring row stay open in signoff/pending.
 
 Noise figure of the drawn core
    With Rf at 395 ohm the extracted core read 5.54 dB at ff and 85 C, over the
