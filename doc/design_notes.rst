@@ -224,7 +224,7 @@ Weak p-tap contacts in the first drawn pairs
    (schematic with those legs). The taps beside the pw2nd stripes are now
    0.95 um wide with three licon columns, and the pd2nw n-taps 0.59 um with
    two. The legs are 2.13 (VDD, pad), 2.60 (VSS, pad), 2.85 (VDD, core) and
-   3.32 ohm (VSS, core), and the gate peaks at 2.95 V (PS) and 3.09 V (ND) at
+   3.32 ohm (VSS, core), and the gate peaks at 2.97 V (PS) and 3.10 V (ND) at
    ss and 85 C, extracted.
 
 Gate resistance of M1
@@ -287,8 +287,9 @@ Noise figure of the drawn core
    4 %. Three attempts were run: Rf of 420 and 450 ohm read 5.44 and 5.34 dB;
    M1 at 90 fingers and the reuse device at 46 read 4.97 dB with Rf of 450 ohm
    and 5.03 dB with 420 ohm; M1 at 100 fingers and the reuse device at 52,
-   kept, read 4.94 dB with Rf of 420 ohm, at 22.9 mW. The 4.5 dB budget stays
-   open.
+   kept, read 4.94 dB with Rf of 420 ohm and 9 fF across it, at 22.9 mW. With
+   20 fF across Rf, kept for the input match, the sign-off run reads 4.996 dB
+   there, 4 mdB inside the limit. The 4.5 dB budget stays open.
 
 Low-range gain over mismatch
    The low range spreads 4.97 dB over the corners (-2.52 dB at ff_hot to
@@ -296,7 +297,7 @@ Low-range gain over mismatch
    and 1.1 dB at ff_hot over 30 seeds. Three settings of Rp were run with
    mismatch: 205 ohm with M1 at 70 fingers read 3.02 dB at ss_cold and
    -4.01 dB at ff_hot; 140 ohm with M1 at 100 fingers, kept, 3.08 and
-   -3.56 dB; 155 ohm 3.64 dB at ss_cold, with the plain row missed at 3.01 dB.
+   -3.56 dB (3.07 and -3.58 dB with the final input match); 155 ohm 3.64 dB at ss_cold, with the plain row missed at 3.01 dB.
    The total spread of 6.6 dB does not fit the 6 dB window, so the two
    mismatch rows stand as out of reach in signoff/pending.
 
@@ -333,32 +334,32 @@ Corner crossings
         - power (mW)
         - clamp ramp (uA)
       * - ss, -40 C, 1.98 V
-        - -10.79 / -10.45
-        - 17.14 / 3.10
-        - 2.96
+        - -11.19 / -10.31
+        - 16.81 / 3.11
+        - 2.86
         - 26.2
-        - 6.0
+        - 6.1
       * - ff, 85 C, 1.62 V
-        - -6.78 / -8.07
-        - 9.76 / -4.55
-        - 5.67
+        - -7.09 / -8.66
+        - 9.56 / -4.58
+        - 5.75
         - 18.1
-        - 3.4
+        - 3.6
       * - ss, res and cap low
-        - -9.31 / -9.99
-        - 12.52 / -1.00
-        - 5.004
+        - -9.44 / -9.82
+        - 12.42 / -0.99
+        - 5.06
         - 20.9
         - 3.7
       * - ff, res and cap high
-        - -8.70 / -9.98
-        - 16.05 / 2.15
-        - 2.78
+        - -9.09 / -10.97
+        - 15.70 / 2.12
+        - 2.83
         - 25.2
-        - 5.0
+        - 5.1
 
-   The transient gains follow S21 within 0.06 dB and settling stays under
-   0.94 us. The misses (S11, the low-range gain and NF at ff, 85 C and
+   The run is of the final commit's extraction. The transient gains follow
+   S21 within 0.08 dB and settling stays under 0.94 us. The misses (S11, the low-range gain and NF at ff, 85 C and
    1.62 V; the low-range gain at ss, -40 C and 1.98 V; NF at ss with the
    passives low) are listed in signoff/pending, not mended yet. The power
    row is judged at tt only.

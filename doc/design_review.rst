@@ -33,14 +33,14 @@ stands at the last sign-off run, which simulates the extracted core.
      - LNA voltage gain of 18 dB or more (Rf near 450 ohm, gm RL near 11),
        buffer -5 dB, S21 budget 11.5 dB at tt and 10 dB at ff_cold, low
        range re-centred with Rf || Rp near 150 ohm.
-     - gain_hi and function_hi at every corner: S21 11.68 dB at ff_hot and 14.63 dB at tt, transient 11.63 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The 11.5 dB budget at tt and 10 dB at ff_cold (13.22 dB) are met.
+     - gain_hi and function_hi at every corner: S21 11.50 dB at ff_hot and 14.40 dB at tt, transient 11.43 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The 11.5 dB budget at tt and 10 dB at ff_cold (13.10 dB) are met.
    * - R3
      - Nodal noise of the first sizing put the chain NF at 4.7 to 5.5 dB at
        ss_hot against the 5 dB row.
      - high
      - NF budget derived from the same gm RL as the gain, 3.5 dB at tt and
        4.3 dB at ss_hot.
-     - nf at every corner with the gate resistance: 3.87 dB at tt and 4.94 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and from signoff run signoff/cavrin_core.toml. The 4.5 dB budget is open in signoff/pending (three attempts in the design notes).
+     - nf at every corner with the gate resistance: 3.91 dB at tt and 4.996 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and from signoff run signoff/cavrin_core.toml. The 4.5 dB budget is open in signoff/pending (three attempts in the design notes).
    * - R4
      - An NMOS range switch on the output side stays off in the low range at
        ss_cold, and an NMOS passing VCAS to the M3 gate passes only about
@@ -48,7 +48,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - medium
      - Cf on the output side so that Msw sits at the gate DC level; the M3
        gate takes VCAS through a transmission gate.
-     - gain_lo, s11_lo and function_lo at ss_cold: 2.45 dB, -11.11 dB and 2.36 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The feedback capacitor is split so that Msw switches at 0 V; the M3 gate takes VCAS through a transmission gate.
+     - gain_lo, s11_lo and function_lo at ss_cold: 2.43 dB, -10.95 dB and 2.34 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The feedback capacitor is split so that Msw switches at 0 V; the M3 gate takes VCAS through a transmission gate.
    * - R5
      - A 50 ohm load beside the sparam port halves the load and flatters mu;
        a source resistor given temp=290 is at 290 C and reads the NF low.
@@ -63,7 +63,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - An interconnect model of the ESD path (esd_bus) with 0.35 ohm in all,
        and a test that fails on a pad diode perimeter under 100 um or a core
        diode perimeter under 40 um.
-     - esd_ps and esd_nd on the extracted core, whose four bus legs carry their totals from the drawing (D1, S1), and tests/diode_perimeter.tcl on the schematic and on the extracted netlist in make test. The 0.35 ohm budget left the plan; the legs total 2.13 to 3.32 ohm with 1.11 ohm of diode on-resistance each, and the gate peaks at 2.95 V (PS) and 3.09 V (ND), from the sign-off run of the extracted core (signoff run signoff/cavrin.toml).
+     - esd_ps and esd_nd on the extracted core, whose four bus legs carry their totals from the drawing (D1, S1), and tests/diode_perimeter.tcl on the schematic and on the extracted netlist in make test. The 0.35 ohm budget left the plan; the legs total 2.13 to 3.32 ohm with 1.11 ohm of diode on-resistance each, and the gate peaks at 2.97 V (PS) and 3.10 V (ND), from the sign-off run of the extracted core (signoff run signoff/cavrin.toml).
    * - R7
      - An RC of 0.5 us releases the clamp while 0.15 to 0.5 A still flows and
        the rail climbs to 2.5 to 3.6 V; turn-on within 1 ns is too slow.
@@ -71,7 +71,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - RC of at least 1 us at ff_cold, clamp gate within 0.3 V of VDD 0.4 ns
        after the edge at ss_cold, inverter PMOS 0.3 V below threshold during
        the 10 us ramp at ss_hot, 20 pF of decoupling in the IP.
-     - The ESD decks run 2 us and print rail_peak_v and clamp_on_us; the project rows esd_rail_ps and esd_rail_nd hold the rail to 3.6 V (1.63 V worst), and clamp_ramp peaks at 4.91 uA on the unbiased extracted core, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The trigger is 1.38 us at tt and 1.06 us at ff_cold on the extracted clamp alone (design notes). The turn-on budget at 0.4 ns left the plan, which now budgets the rail peak (2.5 V, met).
+     - The ESD decks run 2 us and print rail_peak_v and clamp_on_us; the project rows esd_rail_ps and esd_rail_nd hold the rail to 3.6 V (1.62 V worst), and clamp_ramp peaks at 5.32 uA on the unbiased extracted core, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The trigger is 1.38 us at tt and 1.06 us at ff_cold on the extracted clamp alone (design notes). The turn-on budget at 0.4 ns left the plan, which now budgets the rail peak (2.5 V, met).
    * - R8
      - ESD decks that keep the powered supply network tie VDD to VSS, so a
        dead clamp still passes esd_ps; IBIAS and GAIN_HI on node 0 bias the
@@ -100,7 +100,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - With Cin of 15 pF the worst S11 is -11.8 dB at 0.5 GHz at ff.
      - low
      - Cin of at least 20 pF and a core node budget of 700 fF.
-     - s11_hi and s11_lo at ff_cold: -10.13 dB and -9.19 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). Cin is 20 pF.
+     - s11_hi and s11_lo at ff_cold: -10.43 dB and -9.58 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). Cin is 20 pF.
    * - S1
      - The ESD benches take the path resistance from a hand-set model that
        nothing ties to the drawn diodes, contacts and buses. A drawn path of
@@ -150,19 +150,19 @@ stands at the last sign-off run, which simulates the extracted core.
      - The kit's plain diode models carry no series resistance; with 1.1 ohm per diode the gate reads 3.49 V.
      - high
      - Each leg includes 1.11 ohm, the series resistance of the kit's ESD diode subcircuits; the clamp is 6000 um and the taps are contacted densely (design notes).
-     - esd_ps and esd_nd at every ESD point: 2.95 V and 3.09 V worst, within the 3.3 V budget; oxide_peak_v 3.09 V worst.
+     - esd_ps and esd_nd at every ESD point: 2.97 V and 3.10 V worst, within the 3.3 V budget; oxide_peak_v 3.10 V worst.
    * - F2
      - M1's gate resistance is in neither the kit's model nor the extraction; fed from one end its fingers add about 7 ohm.
      - high
      - Every M1 finger is contacted at both ends; the estimate from the drawn fingers (4.1 ohm) sits in series with g in lna.
-     - nf at every corner: 4.94 dB worst (ff_hot), over the 4.5 dB budget, which is open in signoff/pending.
+     - nf at every corner: 4.996 dB worst (ff_hot), over the 4.5 dB budget, which is open in signoff/pending.
    * - F3
      - S11 at 2 GHz is -0.08 - j0.14 at tt, not at the centre of the chart.
      - medium
      - The line delay and the LNA's Rf were retuned with the drawn core; project row s11_2ghz_hi at most -20 dB at tt.
-     - sparam s11_2ghz_hi_db: -20.24 dB at tt, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml), with its real and imaginary parts printed.
+     - sparam s11_2ghz_hi_db: -17.24 dB at tt (-0.136 - j0.018), missed and listed out of reach in signoff/pending after three attempts, because -20.2 dB at tt came only with a setting that broke the binding S11 row at ss_hot (design notes), from the sign-off run of the extracted core (signoff run signoff/cavrin.toml), with its real and imaginary parts printed.
    * - F4
      - The system windows ran at 66 to 85 ps steps, the gain read 0.25 dB low with a false harmonic; the reference current was on from the start; settling was taken against the onset value.
      - medium
      - PWL corners every 20 ps in each window, the reference current rising with the supply, settling against the mean over the next window.
-     - system against sparam: within 0.013 dB at tt on the schematic, and 0.011 dB (high range) and 0.021 dB (low range) on the extracted core at tt; the third harmonic reads -68 to -71 dBc.
+     - system against sparam: within 0.013 dB at tt on the schematic, and 0.044 dB (high range) and 0.024 dB (low range) on the extracted core at tt; the third harmonic reads -68 to -71 dBc.

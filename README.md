@@ -42,7 +42,7 @@ from the GDS that `make layout` writes.
 | pin | function |
 |---|---|
 | RFIN | 50 ohm receive input, DC-free through Cin, the only ESD-protected pin |
-| RFOUT | drives a 50 ohm load, DC-free through Cout; the follower's own output resistance is near 1/gm, so S22 is printed (s22_max_hi_db, -5.0 dB at tt) but not matched |
+| RFOUT | drives a 50 ohm load, DC-free through Cout; the follower's own output resistance is near 1/gm, so S22 is printed (s22_max_hi_db, -4.9 dB at tt) but not matched |
 | GAIN_HI | 1.8 V CMOS input, high selects the high range |
 | IBIAS | 100 uA fed into the pin from the chip's reference; with no current the amplifier is off |
 | VDD, VSS | 1.62 to 1.98 V supply, -40 to 85 C |
@@ -52,33 +52,34 @@ from the GDS that `make layout` writes.
 Every figure below is from one sign-off run of this commit with the core
 extracted (`signoff run signoff/cavrin.toml`, which ended SIGNOFF OPEN with
 only the rows in `signoff/pending` open), the noise figure also from
-`signoff run signoff/cavrin_core.toml`, where DRC and LVS of the core and its
-four pieces pass. "Extracted" means the core from its extraction with the rest
+`signoff run signoff/cavrin_core.toml`, which ended SIGNOFF PASS with DRC and
+LVS of the core and its four pieces clean. Both ran in `.ci/run` on a clean
+clone of this commit. "Extracted" means the core from its extraction with the rest
 of the IP from schematics. Worst means the worst corner of tt, ss_cold, ss_hot,
 ff_cold and ff_hot; the ESD rows run tt, ss_cold and ff_hot at -40 and 85 C.
 
 | row | limit | tt | worst (corner) | source |
 |---|---|---|---|---|
-| S11 0.5 to 3 GHz, high range | at most -8 dB | -9.36 dB | -8.08 dB (ff_hot) | extracted |
-| S11 0.5 to 3 GHz, low range | at most -8 dB | -10.22 dB | -8.88 dB (ff_hot) | extracted |
-| S21 at 2 GHz, high range | at least 9 dB | 14.63 dB | 11.68 dB (ff_hot) | extracted |
-| S21 at 2 GHz, low range | -3 to +3 dB | 0.48 dB | -2.52 dB (ff_hot), 2.45 dB (ss_cold) | extracted |
-| NF at 2 GHz, high range | at most 5 dB | 3.87 dB | 4.94 dB (ff_hot) | extracted |
-| gate peak, PS zap | at most 3.6 V | 2.82 V (85 C) | 2.95 V (ss_cold, 85 C) | extracted |
-| gate peak, ND zap | at most 3.6 V | 2.97 V (85 C) | 3.09 V (ss_cold, 85 C) | extracted |
-| rail peak, PS and ND (project row) | at most 3.6 V | 1.58 V (ND, -40 C) | 1.63 V (ss_cold, -40 C) | extracted |
-| oxide peak, PS and ND (project row) | at most 3.6 V | 2.97 V (ND, 85 C) | 3.09 V (ss_cold, 85 C) | extracted |
+| S11 0.5 to 3 GHz, high range | at most -8 dB | -9.64 dB | -8.34 dB (ss_hot) | extracted |
+| S11 0.5 to 3 GHz, low range | at most -8 dB | -10.62 dB | -9.58 dB (ff_cold) | extracted |
+| S21 at 2 GHz, high range | at least 9 dB | 14.40 dB | 11.50 dB (ff_hot) | extracted |
+| S21 at 2 GHz, low range | -3 to +3 dB | 0.47 dB | -2.53 dB (ff_hot), 2.43 dB (ss_cold) | extracted |
+| NF at 2 GHz, high range | at most 5 dB | 3.91 dB | 4.996 dB (ff_hot) | extracted |
+| gate peak, PS zap | at most 3.6 V | 2.83 V (85 C) | 2.97 V (ss_cold, 85 C) | extracted |
+| gate peak, ND zap | at most 3.6 V | 2.98 V (85 C) | 3.10 V (ss_cold, 85 C) | extracted |
+| rail peak, PS and ND (project row) | at most 3.6 V | 1.56 V (PS, -40 C) | 1.62 V (ss_cold, -40 C) | extracted |
+| oxide peak, PS and ND (project row) | at most 3.6 V | 2.98 V (ND, 85 C) | 3.10 V (ss_cold, 85 C) | extracted |
 | clamp leakage, ff_hot | at most 5 uA | | 0.031 uA | extracted |
-| clamp current during the 10 us ramp | at most 10 uA | 4.42 uA | 4.91 uA (ss_cold) | extracted |
+| clamp current during the 10 us ramp | at most 10 uA | 4.48 uA | 5.32 uA (ff_hot) | extracted |
 | power, larger range | at most 25 mW | 22.9 mW | | extracted |
 | mu 0.1 to 10 GHz, high and low range | above 1 | 1.19 | 1.11 (ff_cold) | extracted |
-| transient gain, high range | at least 9 dB | 14.62 dB | 11.63 dB (ff_hot) | extracted |
-| transient gain, low range | -3 to +3 dB | 0.46 dB | -2.55 dB (ff_hot) | extracted |
-| high-range S21, 30 mismatch samples at tt | at least 9 dB | | 13.64 dB | extracted |
-| S11 at 2 GHz, high range (project row) | at most -20 dB | -20.24 dB (-0.097 + j0.012) | | extracted |
-| low-range S21, 30 mismatch samples at ss_cold and ff_hot (project rows) | -3 to +3 dB | | 3.08 dB (ss_cold), -3.56 dB (ff_hot), unmet, out of reach | extracted |
+| transient gain, high range | at least 9 dB | 14.35 dB | 11.43 dB (ff_hot) | extracted |
+| transient gain, low range | -3 to +3 dB | 0.45 dB | -2.56 dB (ff_hot) | extracted |
+| high-range S21, 30 mismatch samples at tt | at least 9 dB | | 13.44 dB | extracted |
+| S11 at 2 GHz, high range (project row) | at most -20 dB | -17.24 dB (-0.136 - j0.018), unmet, out of reach | | extracted |
+| low-range S21, 30 mismatch samples at ss_cold and ff_hot (project rows) | -3 to +3 dB | | 3.07 dB (ss_cold), -3.58 dB (ff_hot), unmet, out of reach | extracted |
 | model against transistors, both ranges | within 0.5 dB | not built | | |
-| stretch: S11 both ranges | at most -10 dB | -9.36 dB | -8.08 dB (ff_hot), missed | extracted |
+| stretch: S11 both ranges | at most -10 dB | -9.64 dB | -8.34 dB (ss_hot), missed | extracted |
 
 The ESD legs total 2.13 and 2.60 ohm (pad pair, VDD and VSS) and 2.85 and
 3.32 ohm (core pair), each with 1.11 ohm of diode on-resistance, from
@@ -92,8 +93,8 @@ The models sign-off run takes about 6 minutes on 8 cores, of which the two
 planted faults take 5 (the layout fault remakes the layout and extraction at
 every corner), and the core's run about 70 s, most of it DRC. The longest
 single run, the system transient on the extracted core, takes 28 s of CPU at ss_cold
-(`signoff sim` of system alone, one core), within the 3 minutes a corner. `.ci/run` on a clean clone, package installation included, took
-CI_TIME.
+(`signoff sim` of system alone, one core), within the 3 minutes a corner. `.ci/run` on a clean clone with an empty HOME, package installation
+included, took 5 minutes 44 s on 8 cores.
 
 Open items, each with its reason, are in `signoff/pending`. The design review
 cases and where each stands are in `doc/design_review.rst`, and the design
