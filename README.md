@@ -11,7 +11,7 @@ buffer (RFOUT).
 
 ```
             pad node                          core node              gate g
-RFIN --+----------+--- line70 (70 ohm, 50 ps) --+---- Cin ---- Rg ----+---- lna_core ---- out ---- outbuf ---- Cout ---- RFOUT
+RFIN --+----------+--- line70 (70 ohm, 44 ps) --+---- Cin ---- Rg ----+---- lna_core ---- out ---- outbuf ---- Cout ---- RFOUT
        |          |                             |                    |     M1 Mp M2 M3 Msw            source follower
    pad_model  esd_pad_pair                esd_core_pair          Rdc RB        |
      100 fF   Dp1 to VDD, Dn1 to VSS      Dp2, Dn2                          Cf1 Rf Cf2, Rp + Msw, RL
