@@ -101,7 +101,9 @@ ESD path resistance
    it would take several times the diode area and break the capacitance and
    S11 budgets. The gate still peaks at 2.97 V or less, because the core pair
    and the line keep most of the drop off the gate. Well spreading under high
-   injection is not modelled, so the legs of esd_bus are a lower bound.
+   injection is not modelled, so the legs of esd_bus were a lower bound. The
+   drawn core replaced esd_bus with four leg resistors whose totals come from
+   the drawing (see Drawn core).
 
 Clamp turn-on
    The clamp gate is 0.78 V below VDD 0.4 ns after the zap edge at ss and

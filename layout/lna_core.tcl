@@ -62,6 +62,18 @@ set pfet sky130_fd_pr__pfet_01v8
 set ring {guard 1 viagl 90 viagr 90 viagt 90 viagb 90}
 set sidering {guard 1 viagl 90 viagr 90 viagt 0 viagb 0}
 
+# finger centres whose gate the generator leaves open at the top and at the bottom, and
+# the first and last finger
+proc open_ends {n pitch} {
+    set top {}
+    set bottom {}
+    for {set j 0} {$j < $n} {incr j} {
+        set x [expr {($j - ($n - 1) / 2.0) * $pitch}]
+        if {$j % 2 == 0} {lappend top $x} else {lappend bottom $x}
+    }
+    list $top $bottom [expr {-($n - 1) / 2.0 * $pitch}] [expr {($n - 1) / 2.0 * $pitch}]
+}
+
 # row centres
 set y1 4.0
 set yp 11.35
@@ -91,14 +103,7 @@ rect m2 -$source [expr {$y1 - 2.45}] $source [expr {$y1 - 0.15}]
 rect m2 -$drain [expr {$y1 + 0.15}] $drain [expr {$y1 + 2.45}]
 
 # the generator contacts alternate fingers at alternate ends, the comb adds the missing contacts
-set top_open {}
-set bottom_open {}
-for {set j 0} {$j < $n} {incr j} {
-    set x [expr {($j - ($n - 1) / 2.0) * $pitch}]
-    if {$j % 2 == 0} {lappend top_open $x} else {lappend bottom_open $x}
-}
-set x1 [expr {-($n - 1) / 2.0 * $pitch}]
-set x2 [expr {($n - 1) / 2.0 * $pitch}]
+lassign [open_ends $n $pitch] top_open bottom_open x1 x2
 gate_comb $x1 $x2 [expr {$y1 + 2.775}] 1 $top_open
 gate_comb $x1 $x2 [expr {$y1 - 2.775}] -1 $bottom_open
 
@@ -142,14 +147,7 @@ set drain_p [expr {($n / 2.0 - 1) * $pitch + 0.26}]
 rect m2 -$source [expr {$yp + 0.15}] $source [expr {$yp + 2.45}]
 rect m2 -$drain_p [expr {$yp - 2.45}] $drain_p [expr {$yp - 0.15}]
 
-set top_open {}
-set bottom_open {}
-for {set j 0} {$j < $n} {incr j} {
-    set x [expr {($j - ($n - 1) / 2.0) * $pitch}]
-    if {$j % 2 == 0} {lappend top_open $x} else {lappend bottom_open $x}
-}
-set x1 [expr {-($n - 1) / 2.0 * $pitch}]
-set x2 [expr {($n - 1) / 2.0 * $pitch}]
+lassign [open_ends $n $pitch] top_open bottom_open x1 x2
 gate_comb $x1 $x2 [expr {$yp + 2.82}] 1 $top_open 0.19
 gate_comb $x1 $x2 [expr {$yp - 2.82}] -1 $bottom_open 0.19
 gate_bar [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] [expr {$yp + 2.705}]
