@@ -137,9 +137,10 @@ proc ::core_netlist::write {magicText totals} {
     set groups [dict create]
     set order {}
     set legsFound [dict create]
-    set reached [reached [cards [string trimright $magicText]]]
+    set magicCards [cards [string trimright $magicText]]
+    set reached [reached $magicCards]
 
-    foreach card [cards [string trimright $magicText]] {
+    foreach card $magicCards {
         set trimmed [string trim $card]
         set first [string tolower [lindex [regexp -all -inline {\S+} $trimmed] 0]]
         if {$first eq ".subckt"} {

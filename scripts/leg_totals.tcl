@@ -9,6 +9,8 @@
 # on a net is taken as in parallel, and metal1 and local-interconnect straps are left out.
 # Prints one line a leg, "NAME OHMS", after comment lines with the counts.
 
+source [file join [file dirname [file normalize [info script]]] core_netlist.tcl]
+
 namespace eval ::leg_totals {
     # high-end corner values of the kit's Magic technology file (extraction variants
     # hrhc and hrlc): ohms a cut, and metal4 ohms a square
@@ -35,26 +37,16 @@ namespace eval ::leg_totals {
         vddc VDDC CORE pd2nw
         vssc VSSC CORE pw2nd
     }
-    variable rails {vddp VDD vssp VSS vddc VDD vssc VSS}
 }
 
 proc ::leg_totals::fail {message} {
     return -code error -errorcode {LEG_TOTALS} $message
 }
 
-proc ::leg_totals::read_file {path} {
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # CIF boxes as layer -> list of {x0 y0 x1 y1} in um; every record but the ones Magic
 # writes for a flat cell is refused
 proc ::leg_totals::read_cif {path} {
-    set text [read_file $path]
+    set text [::core_netlist::read_file $path]
     regsub -all {\([^)]*\)} $text {} text
     set boxes [dict create]
     set layer ""
@@ -165,37 +157,33 @@ proc ::leg_totals::bounds {rects margin} {
 
 # leg resistors' drawn w and l from Magic's netlist, by the nets they join
 proc ::leg_totals::bus_geometry {path} {
-    variable rails
-    variable legs
     set found [dict create]
-    foreach line [split [read_file $path] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase r* [lindex $words 0]] || ![string match sky130_fd_pr__res_generic_m4 [lindex $words 3]]} {
+    foreach card [::core_netlist::cards [::core_netlist::read_file $path]] {
+        set card [string trim $card]
+        if {![string match -nocase r* $card]} {
             continue
         }
-        set nodes [lsort [lrange $words 1 2]]
-        foreach {leg net line diode} $legs {
-            if {$nodes ne [lsort [list $net [dict get $rails $leg]]]} {
+        lassign [::core_netlist::device $card] name nodes model parameters
+        if {$model ne "sky130_fd_pr__res_generic_m4"} {
+            continue
+        }
+        foreach {leg pair rail} $::core_netlist::legs {
+            if {[lsort $nodes] ne [lsort [list $pair $rail]]} {
                 continue
             }
-            set w ""
-            set l ""
-            foreach word [lrange $words 4 end] {
-                regexp {^w=([0-9.eE+-]+)$} $word -> w
-                regexp {^l=([0-9.eE+-]+)$} $word -> l
-            }
-            if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} {
-                fail "$path: leg $leg resistor without a usable w and l: $line"
+            if {[catch {list [::core_netlist::parameter $parameters w $name] \
+                    [::core_netlist::parameter $parameters l $name]} size] || [lindex $size 0] <= 0 || [lindex $size 1] <= 0} {
+                fail "$path: leg $leg resistor without a usable w and l: $card"
             }
             if {[dict exists $found $leg]} {
                 fail "$path: two resistors on leg $leg"
             }
-            dict set found $leg [list $w $l]
+            dict set found $leg $size
         }
     }
-    foreach {leg net line diode} $legs {
+    foreach {leg pair rail} $::core_netlist::legs {
         if {![dict exists $found $leg]} {
-            fail "$path: no metal4 resistor between $net and [dict get $rails $leg]"
+            fail "$path: no metal4 resistor between $pair and $rail"
         }
     }
     return $found
