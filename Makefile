@@ -1,19 +1,19 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise esd_ps esd_nd clamp power system
+BENCHES := sparam noise esd_ps esd_nd clamp power system model
 PIECES := esd_pad_pair esd_core_pair rail_clamp lna_core
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all $(BENCHES) test unit perimeter pending signoff layout extract crossings headroom plots clean
+.PHONY: all $(BENCHES) model-test test unit perimeter pending signoff layout extract crossings headroom linearity plots clean
 
 all: $(BENCHES)
 
 $(BENCHES): extract
 	signoff sim signoff/cavrin.toml $@ --corner $(CORNER) --samples 0
 
-test: extract unit perimeter pending signoff
+test: extract unit model-test perimeter pending signoff
 
 # each piece, then the core that places them; every script starts from a clean cell
 layout: $(PIECES:%=build/gds/%.gds) build/gds/cavrin_core.gds
@@ -50,6 +50,15 @@ build/extract/cavrin_core.spice: build/extract/cavrin_core.magic.spice build/ext
 
 unit:
 	tclsh tests/all.tcl
+
+# the real-number model's lint, then its self-checking testbench in Icarus
+model-test: build/model/cavrin_tb.vvp
+	vvp -n $<
+
+build/model/cavrin_tb.vvp: model/cavrin.sv tests/model/cavrin_tb.sv
+	mkdir -p build/model
+	verilator --lint-only -Wall model/cavrin.sv
+	iverilog -g2012 -Wall -s cavrin_tb -o $@ model/cavrin.sv tests/model/cavrin_tb.sv
 
 perimeter: extract
 	tclsh tests/diode_perimeter.tcl netlist/esd_pad_pair.spice netlist/esd_core_pair.spice

@@ -98,6 +98,22 @@ proc rf::csub {a b} {
     list [expr {$ar - $br}] [expr {$ai - $bi}]
 }
 
+proc rf::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc rf::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        fail "division by a complex zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
+}
+
 proc rf::conj {a} {
     lassign $a ar ai
     list $ar [expr {-$ai}]
