@@ -21,6 +21,10 @@ module cavrin #(
     parameter real LNA_HI_ZOUT_RE = 93.7283,
     parameter real LNA_HI_ZOUT_IM = 3.54683,
     parameter real LNA_HI_F = 2.20855,
+    parameter real LNA_HI_TIN_RE = 0.217345,
+    parameter real LNA_HI_TIN_IM = -0.296823,
+    parameter real LNA_HI_TOUT_RE = -1.70126,
+    parameter real LNA_HI_TOUT_IM = -3.14657,
 
     // amplifier, low range
     parameter real LNA_LO_ZIN_RE = 35.232,
@@ -30,6 +34,10 @@ module cavrin #(
     parameter real LNA_LO_ZOUT_RE = 54.9694,
     parameter real LNA_LO_ZOUT_IM = 2.65372,
     parameter real LNA_LO_F = 5.90333,
+    parameter real LNA_LO_TIN_RE = 0.22862,
+    parameter real LNA_LO_TIN_IM = -0.399073,
+    parameter real LNA_LO_TOUT_RE = -0.0138704,
+    parameter real LNA_LO_TOUT_IM = -1.52636,
 
     // output buffer
     parameter real BUF_ZIN_RE = 17.3915,
@@ -38,6 +46,8 @@ module cavrin #(
     parameter real BUF_AV_IM = -0.0394061,
     parameter real BUF_ZOUT_RE = 15.702,
     parameter real BUF_ZOUT_IM = -3.35798,
+    parameter real BUF_YDD_RE = 0.0140485,
+    parameter real BUF_YDD_IM = 3.45856e-05,
     parameter real BUF_HI_F = 2.13644,
     parameter real BUF_LO_F = 2.82848,
 
@@ -107,6 +117,8 @@ module cavrin #(
     real lna_zin_re, lna_zin_im;
     real lna_av_re, lna_av_im;
     real lna_zout_re, lna_zout_im;
+    real lna_tin_re, lna_tin_im;
+    real lna_tout_re, lna_tout_im;
     real lna_f, buf_f, p1db_dbm;
 
     assign lna_zin_re = pick(gain_hi, LNA_HI_ZIN_RE, LNA_LO_ZIN_RE);
@@ -115,17 +127,62 @@ module cavrin #(
     assign lna_av_im = pick(gain_hi, LNA_HI_AV_IM, LNA_LO_AV_IM);
     assign lna_zout_re = pick(gain_hi, LNA_HI_ZOUT_RE, LNA_LO_ZOUT_RE);
     assign lna_zout_im = pick(gain_hi, LNA_HI_ZOUT_IM, LNA_LO_ZOUT_IM);
+    assign lna_tin_re = pick(gain_hi, LNA_HI_TIN_RE, LNA_LO_TIN_RE);
+    assign lna_tin_im = pick(gain_hi, LNA_HI_TIN_IM, LNA_LO_TIN_IM);
+    assign lna_tout_re = pick(gain_hi, LNA_HI_TOUT_RE, LNA_LO_TOUT_RE);
+    assign lna_tout_im = pick(gain_hi, LNA_HI_TOUT_IM, LNA_LO_TOUT_IM);
     assign lna_f = pick(gain_hi, LNA_HI_F, LNA_LO_F);
     assign buf_f = pick(gain_hi, BUF_HI_F, BUF_LO_F);
     assign p1db_dbm = pick(gain_hi, P1DB_HI_DBM, P1DB_LO_DBM);
+
+    // amplifier in place, per volt of the protection's open-circuit output
+    // The buffer draws BUF_YDD vout from VDD, and that current through the
+    // supply moves the amplifier's output by TOUT and its input by TIN per
+    // ampere, which closes a loop around the amplifier.
+    real divider_re, divider_im;
+    real loop_re, loop_im;
+    real through_re, through_im;
+    real coupled_re, coupled_im;
+    real vin_re, vin_im;
+
+    assign divider_re = cdiv_re(lna_zin_re, lna_zin_im, lna_zin_re + zp_re, lna_zin_im + zp_im);
+    assign divider_im = cdiv_im(lna_zin_re, lna_zin_im, lna_zin_re + zp_re, lna_zin_im + zp_im);
+
+    assign loop_re = 1.0 + cmul_re(lna_tout_re, lna_tout_im, BUF_YDD_RE, BUF_YDD_IM);
+    assign loop_im = cmul_im(lna_tout_re, lna_tout_im, BUF_YDD_RE, BUF_YDD_IM);
+
+    assign through_re = cdiv_re(cmul_re(lna_av_re, lna_av_im, divider_re, divider_im),
+                                cmul_im(lna_av_re, lna_av_im, divider_re, divider_im),
+                                loop_re, loop_im);
+    assign through_im = cdiv_im(cmul_re(lna_av_re, lna_av_im, divider_re, divider_im),
+                                cmul_im(lna_av_re, lna_av_im, divider_re, divider_im),
+                                loop_re, loop_im);
+
+    assign coupled_re = cmul_re(cmul_re(lna_tin_re, lna_tin_im, BUF_YDD_RE, BUF_YDD_IM),
+                                cmul_im(lna_tin_re, lna_tin_im, BUF_YDD_RE, BUF_YDD_IM),
+                                through_re, through_im);
+    assign coupled_im = cmul_im(cmul_re(lna_tin_re, lna_tin_im, BUF_YDD_RE, BUF_YDD_IM),
+                                cmul_im(lna_tin_re, lna_tin_im, BUF_YDD_RE, BUF_YDD_IM),
+                                through_re, through_im);
+
+    assign vin_re = divider_re - coupled_re;
+    assign vin_im = divider_im - coupled_im;
+
+    // impedance the amplifier presents in place, zp vin / (1 - vin)
+    real load_re, load_im;
+
+    assign load_re = cdiv_re(cmul_re(zp_re, zp_im, vin_re, vin_im),
+                             cmul_im(zp_re, zp_im, vin_re, vin_im), 1.0 - vin_re, -vin_im);
+    assign load_im = cdiv_im(cmul_re(zp_re, zp_im, vin_re, vin_im),
+                             cmul_im(zp_re, zp_im, vin_re, vin_im), 1.0 - vin_re, -vin_im);
 
     // input impedance and match
     real s11_re, s11_im;
 
     assign zin_re = PROT_Z11_RE - cdiv_re(z21sq_re, z21sq_im,
-                                          PROT_Z22_RE + lna_zin_re, PROT_Z22_IM + lna_zin_im);
+                                          PROT_Z22_RE + load_re, PROT_Z22_IM + load_im);
     assign zin_im = PROT_Z11_IM - cdiv_im(z21sq_re, z21sq_im,
-                                          PROT_Z22_RE + lna_zin_re, PROT_Z22_IM + lna_zin_im);
+                                          PROT_Z22_RE + load_re, PROT_Z22_IM + load_im);
 
     assign s11_re = cdiv_re(zin_re - RS, zin_im, zin_re + RS, zin_im);
     assign s11_im = cdiv_im(zin_re - RS, zin_im, zin_re + RS, zin_im);
@@ -134,14 +191,10 @@ module cavrin #(
     // through gain
     // Only magnitudes leave the model, so |S21| is taken as the product of
     // the magnitudes of its factors.
-    real divider, s21;
+    real s21;
 
-    assign divider = cabs(lna_zin_re, lna_zin_im)
-                   / cabs(lna_zin_re + zp_re, lna_zin_im + zp_im);
-
-    assign s21 = 2.0 * $sqrt(RS / RL) * cabs(hp_re, hp_im) * divider
-               * cabs(lna_av_re, lna_av_im) * cabs(BUF_AV_RE, BUF_AV_IM)
-               * RL / cabs(RL + BUF_ZOUT_RE, BUF_ZOUT_IM);
+    assign s21 = 2.0 * $sqrt(RS / RL) * cabs(hp_re, hp_im) * cabs(through_re, through_im)
+               * cabs(BUF_AV_RE, BUF_AV_IM) * RL / cabs(RL + BUF_ZOUT_RE, BUF_ZOUT_IM);
 
     assign gain_db = 20.0 * $log10(s21);
 
@@ -156,7 +209,7 @@ module cavrin #(
 
     assign g1 = cabs(hp_re, hp_im) ** 2 * RS / zp_re;
 
-    assign g2 = (cabs(lna_av_re, lna_av_im) * divider
+    assign g2 = (cabs(through_re, through_im)
                  * cabs(BUF_ZIN_RE + lna_zout_re, BUF_ZIN_IM + lna_zout_im)
                  / cabs(BUF_ZIN_RE, BUF_ZIN_IM)) ** 2
               * zp_re / lna_zout_re;

@@ -129,18 +129,25 @@ proc model_bench::buffer {folder} {
 
     # open-circuit gain of the Thevenin source that gives GAIN into the load
     set open [rf::cmul $gain [rf::cdiv [rf::cadd $zout [list $reference 0.0]] [list $reference 0.0]]]
-    dict create zin $zin zout $zout av $open gain_db [rf::db20 [rf::cabs $gain]]
+
+    # signal current drawn from the supply for each volt at the input
+    lassign [read_ac [file join $folder buffer_source.txt] 3] vin
+    set drawn [source_current [lindex [read_ac [file join $folder buffer_supply.txt] 1] 0]]
+    dict create zin $zin zout $zout av $open ydd [rf::cdiv $drawn $vin] \
+        gain_db [rf::db20 [rf::cabs $gain]]
 }
 
 # Amplifier of one range from the protection's output impedance into the
 # buffer's input impedance. The injection run has the load opened and the
 # source at 0 V, so it reads the output impedance with that source behind it.
+# The supply run drives 1 A into VDD with the source at 0 V and the load on.
 proc model_bench::amplifier {folder range sourceResistance} {
     lassign [read_ac [file join $folder lna_${range}_source.txt] 3] vin vout current
     set zin [rf::cdiv $vin [source_current $current]]
     set gain [rf::cdiv $vout $vin]
+    lassign [read_ac [file join $folder lna_${range}_supply.txt] 3] tin tout
     lassign [read_ac [file join $folder lna_${range}_inject.txt] 3] vin vout current
-    dict create zin $zin av $gain zout $vout \
+    dict create zin $zin av $gain zout $vout tin $tin tout $tout \
         f [read_noise [file join $folder lna_${range}_noise.txt] $sourceResistance] \
         gain_db [rf::db20 [rf::cabs $gain]]
 }
@@ -267,13 +274,13 @@ proc model_bench::parameters {protection buffer amplifiers bufferNoise} {
     lappend values PROT_F [dict get $protection f]
     foreach range {hi lo} {
         set upper [string toupper $range]
-        foreach {name key} {ZIN zin AV av ZOUT zout} {
+        foreach {name key} {ZIN zin AV av ZOUT zout TIN tin TOUT tout} {
             lassign [dict get $amplifiers $range $key] re im
             lappend values LNA_${upper}_${name}_RE $re LNA_${upper}_${name}_IM $im
         }
         lappend values LNA_${upper}_F [dict get $amplifiers $range f]
     }
-    foreach {name key} {ZIN zin AV av ZOUT zout} {
+    foreach {name key} {ZIN zin AV av ZOUT zout YDD ydd} {
         lassign [dict get $buffer $key] re im
         lappend values BUF_${name}_RE $re BUF_${name}_IM $im
     }

@@ -82,16 +82,19 @@ test model-buffer-pad {the pad as a buffer: 50 ohm in and out, -3.00 dB into the
     list [modeltest::near_complex [dict get $buffer zin] {50.0 0.0} 0.01] \
          [modeltest::near_complex [dict get $buffer zout] {50.0 0.0} 0.01] \
          [modeltest::near [dict get $buffer gain_db] -3.00 0.01] \
-         [modeltest::near_complex [dict get $buffer av] {1.4159 0.0} 0.001]
-} -result {1 1 1 1}
+         [modeltest::near_complex [dict get $buffer av] {1.4159 0.0} 0.001] \
+         [modeltest::near_complex [dict get $buffer ydd] {0.02 0.0} 1e-6]
+} -result {1 1 1 1 1}
 
 test model-amplifier-pad {the pad as an amplifier, its output impedance with the load opened} -body {
     set amplifier [model_bench::amplifier [file join $::modeltest::cases model_pad] hi 50.0]
     list [modeltest::near_complex [dict get $amplifier zin] {50.0 0.0} 0.01] \
          [modeltest::near_complex [dict get $amplifier av] {0.70795 0.0} 0.0001] \
          [modeltest::near_complex [dict get $amplifier zout] {50.0 0.0} 0.01] \
-         [modeltest::near [expr {10 * log10([dict get $amplifier f])}] 3.00 0.01]
-} -result {1 1 1 1}
+         [modeltest::near [expr {10 * log10([dict get $amplifier f])}] 3.00 0.01] \
+         [modeltest::near_complex [dict get $amplifier tin] {20.725 0.0} 0.001] \
+         [modeltest::near_complex [dict get $amplifier tout] {20.725 0.0} 0.001]
+} -result {1 1 1 1 1 1}
 
 test model-amplifier-source {the noise factor follows the source resistance given} -body {
     set amplifier [model_bench::amplifier [file join $::modeltest::cases model_pad] hi 25.0]
@@ -153,15 +156,15 @@ test model-branch-capacitive {a negative reactance becomes a capacitor} -body {
 
 test model-parameters {every parameter is written once, in the harness's layout} -body {
     set protection [dict create z11 {150.5 0.0} z21 {141.9 -1.5} z22 {150.5 0.0} f 1.995]
-    set buffer [dict create zin {20.0 -450.0} zout {15.7 2.0} av {0.8 -0.05}]
+    set buffer [dict create zin {20.0 -450.0} zout {15.7 2.0} av {0.8 -0.05} ydd {0.014 0.0}]
     set amplifiers [dict create \
-        hi [dict create zin {45.0 -16.8} av {-8.5 3.0} zout {150.0 -60.0} f 2.3] \
-        lo [dict create zin {35.2 -15.4} av {-2.0 0.7} zout {110.0 -40.0} f 4.0]]
+        hi [dict create zin {45.0 -16.8} av {-8.5 3.0} zout {150.0 -60.0} f 2.3 tin {0.2 -0.3} tout {-1.7 -3.1}] \
+        lo [dict create zin {35.2 -15.4} av {-2.0 0.7} zout {110.0 -40.0} f 4.0 tin {0.2 -0.4} tout {0.0 -1.5}]]
     set text [model_bench::parameters $protection $buffer $amplifiers {hi 3.1 lo 2.9}]
     set entries [split $text \n]
     list [llength $entries] [lindex $entries 0] [lindex $entries 3] [lindex $entries end] \
         [string index $text end]
-} -result {29 .PROT_Z11_RE(150.5), .PROT_Z21_IM(-1.5), .BUF_LO_F(2.9) )}
+} -result {39 .PROT_Z11_RE(150.5), .PROT_Z21_IM(-1.5), .BUF_LO_F(2.9) )}
 
 # the model's report
 

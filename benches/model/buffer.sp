@@ -17,6 +17,7 @@ iinject 0 rfout dc 0 ac 0
 set num_threads=1
 ac lin 1 2e9 2e9
 wrdata buffer_source.txt v(in) v(rfout) i(vsource)
+wrdata buffer_supply.txt i(vsupply)
 
 alter vsource acmag = 0
 alter iinject acmag = 1

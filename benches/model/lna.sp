@@ -32,6 +32,9 @@ lload load_l load_c {load_l}
 cload load_c 0 {load_c}
 iinject 0 out dc 0 ac 0
 
+* stands for the buffer's signal current in the shared supply
+isupply 0 vdd dc 0 ac 0
+
 .control
 set num_threads=1
 ac lin 1 2e9 2e9
@@ -39,6 +42,10 @@ wrdata lna_hi_source.txt v(in) v(out) i(vsource)
 noise v(out) vsource lin 1 2e9 2e9
 wrdata lna_hi_noise.txt inoise_spectrum
 alter vsource acmag = 0
+alter isupply acmag = 1
+ac lin 1 2e9 2e9
+wrdata lna_hi_supply.txt v(in) v(out) i(vsource)
+alter isupply acmag = 0
 alter iinject acmag = 1
 alter rload = 1e15
 ac lin 1 2e9 2e9
@@ -52,6 +59,10 @@ wrdata lna_lo_source.txt v(in) v(out) i(vsource)
 noise v(out) vsource lin 1 2e9 2e9
 wrdata lna_lo_noise.txt inoise_spectrum
 alter vsource acmag = 0
+alter isupply acmag = 1
+ac lin 1 2e9 2e9
+wrdata lna_lo_supply.txt v(in) v(out) i(vsource)
+alter isupply acmag = 0
 alter iinject acmag = 1
 alter rload = 1e15
 ac lin 1 2e9 2e9

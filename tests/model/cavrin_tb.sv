@@ -33,6 +33,11 @@ module cavrin_tb;
         .LNA_LO_AV_RE(10.0), .LNA_LO_AV_IM(0.0),
         .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0),
         .LNA_LO_F(2.0),
+        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0),
+        .LNA_HI_TOUT_RE(0.0), .LNA_HI_TOUT_IM(0.0),
+        .LNA_LO_TIN_RE(0.0), .LNA_LO_TIN_IM(0.0),
+        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0),
+        .BUF_YDD_RE(0.0), .BUF_YDD_IM(0.0),
         .BUF_ZIN_RE(1.0e9), .BUF_ZIN_IM(0.0),
         .BUF_AV_RE(2.0), .BUF_AV_IM(0.0),
         .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0),
@@ -59,6 +64,11 @@ module cavrin_tb;
         .LNA_LO_AV_RE(10.0), .LNA_LO_AV_IM(0.0),
         .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0),
         .LNA_LO_F(2.0),
+        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0),
+        .LNA_HI_TOUT_RE(0.0), .LNA_HI_TOUT_IM(0.0),
+        .LNA_LO_TIN_RE(0.0), .LNA_LO_TIN_IM(0.0),
+        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0),
+        .BUF_YDD_RE(0.0), .BUF_YDD_IM(0.0),
         .BUF_ZIN_RE(1.0e9), .BUF_ZIN_IM(0.0),
         .BUF_AV_RE(2.0), .BUF_AV_IM(0.0),
         .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0),
@@ -84,6 +94,11 @@ module cavrin_tb;
         .LNA_LO_AV_RE(1.0), .LNA_LO_AV_IM(0.0),
         .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0),
         .LNA_LO_F(1.0),
+        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0),
+        .LNA_HI_TOUT_RE(0.0), .LNA_HI_TOUT_IM(0.0),
+        .LNA_LO_TIN_RE(0.0), .LNA_LO_TIN_IM(0.0),
+        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0),
+        .BUF_YDD_RE(0.0), .BUF_YDD_IM(0.0),
         .BUF_ZIN_RE(50.0), .BUF_ZIN_IM(-50.0),
         .BUF_AV_RE(2.0), .BUF_AV_IM(0.0),
         .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0),
@@ -93,6 +108,38 @@ module cavrin_tb;
         .gain_hi, .rfin,
         .rfout(shunt_rfout), .gain_db(shunt_gain), .s11_db(shunt_s11), .nf_db(shunt_nf),
         .zin_re(shunt_zin_re), .zin_im(shunt_zin_im), .prot_il_db(shunt_il)
+    );
+
+    // the pad again, with the buffer's supply current coupled into the stage
+    real supply_rfout, supply_gain, supply_s11, supply_nf, supply_zin_re, supply_zin_im, supply_il;
+
+    cavrin #(
+        .PROT_Z11_RE(PAD_Z11), .PROT_Z11_IM(0.0),
+        .PROT_Z21_RE(PAD_Z21), .PROT_Z21_IM(0.0),
+        .PROT_Z22_RE(PAD_Z11), .PROT_Z22_IM(0.0),
+        .PROT_F(PAD_F),
+        .LNA_HI_ZIN_RE(50.0), .LNA_HI_ZIN_IM(0.0),
+        .LNA_HI_AV_RE(1.0), .LNA_HI_AV_IM(0.0),
+        .LNA_HI_ZOUT_RE(50.0), .LNA_HI_ZOUT_IM(0.0),
+        .LNA_HI_F(1.0),
+        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0),
+        .LNA_HI_TOUT_RE(-10.0), .LNA_HI_TOUT_IM(0.0),
+        .LNA_LO_ZIN_RE(50.0), .LNA_LO_ZIN_IM(0.0),
+        .LNA_LO_AV_RE(1.0), .LNA_LO_AV_IM(0.0),
+        .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0),
+        .LNA_LO_F(1.0),
+        .LNA_LO_TIN_RE(5.0), .LNA_LO_TIN_IM(0.0),
+        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0),
+        .BUF_ZIN_RE(1.0e9), .BUF_ZIN_IM(0.0),
+        .BUF_AV_RE(2.0), .BUF_AV_IM(0.0),
+        .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0),
+        .BUF_YDD_RE(0.01), .BUF_YDD_IM(0.0),
+        .BUF_HI_F(1.0), .BUF_LO_F(1.0),
+        .P1DB_HI_DBM(-10.0), .P1DB_LO_DBM(0.0)
+    ) supply (
+        .gain_hi, .rfin,
+        .rfout(supply_rfout), .gain_db(supply_gain), .s11_db(supply_s11), .nf_db(supply_nf),
+        .zin_re(supply_zin_re), .zin_im(supply_zin_im), .prot_il_db(supply_il)
     );
 
     int checks = 0;
@@ -166,8 +213,19 @@ module cavrin_tb;
         check("shunt zin im, high", shunt_zin_im, -20.0, OHM);
         check("shunt insertion loss, high", shunt_il, 0.263, DB);
         check("shunt rfout, high", db20(shunt_rfout / rfin), 19.737, DB);
+
+        check("supply gain, high", supply_gain, -3.0 + 0.915, DB);
+        check_below("supply s11, high", supply_s11, -60.0);
+        check("supply nf, high", supply_nf, 3.0, DB);
     endtask
 
+    // The supply instance: in the high range the buffer draws 0.01 S of the
+    // 0.5 V stage output from VDD, which moves the output by -10 ohm a
+    // current, so the loop is 1 - 0.1 and S21 rises by 20 log10(1/0.9)
+    // (0.915 dB) with the input left matched. In the low range 5 ohm to the
+    // input takes 0.025 of its 0.5 V, so the stage presents
+    // 50 (0.475/0.525) = 45.24 ohm, the pad turns it into 47.555 ohm
+    // (S11 -32.02 dB) and S21 stays at -3 dB.
     // Low range. Av = 10 lifts the pad's S21 by 20 dB (17 dB, 15.062 dB into
     // 200 ohm). G1 = s^2 and G2 = |10/2|^2 = 25, so F = 1/s^2 + (2 - 1)/s^2
     // + (3 - 1)/(25 s^2) = 2.08/s^2 (6.181 dB).
@@ -194,6 +252,10 @@ module cavrin_tb;
         check("shunt zin im, low", shunt_zin_im, 0.0, OHM);
         check("shunt insertion loss, low", shunt_il, 0.263, DB);
         check("shunt rfout, low", db20(shunt_rfout / rfin), 0.0, DB);
+
+        check("supply gain, low", supply_gain, -3.0, DB);
+        check("supply s11, low", supply_s11, -32.021, DB);
+        check("supply zin re, low", supply_zin_re, 47.555, OHM);
     endtask
 
     // The input amplitude at P1dB is sqrt(2 RS P): 0.1 V at -10 dBm (high
@@ -256,6 +318,10 @@ module cavrin_tb;
         check_nan({"shunt zin re, ", state}, shunt_zin_re);
         check_nan({"shunt zin im, ", state}, shunt_zin_im);
         check_nan({"shunt insertion loss, ", state}, shunt_il);
+        check_nan({"supply rfout, ", state}, supply_rfout);
+        check_nan({"supply gain, ", state}, supply_gain);
+        check_nan({"supply s11, ", state}, supply_s11);
+        check_nan({"supply nf, ", state}, supply_nf);
     endtask
 
     initial begin

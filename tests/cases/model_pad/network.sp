@@ -10,12 +10,15 @@ rc mid 0 141.93 temp=-10.15
 rb mid core 8.5499 temp=-10.15
 rload core 0 50 noisy=0
 iinject 0 core dc 0 ac 0
+* the pad's centre stands for the supply node
+isupply 0 mid dc 0 ac 0
 
 .control
 set num_threads=1
 ac lin 1 2e9 2e9
 wrdata protection_source.txt v(rfin) v(core) i(vsource)
 wrdata buffer_source.txt v(rfin) v(core) i(vsource)
+wrdata buffer_supply.txt i(vsource)
 wrdata lna_hi_source.txt v(rfin) v(core) i(vsource)
 wrdata chain_hi_source.txt v(rfin) v(core) i(vsource)
 noise v(core) vsource lin 1 2e9 2e9
@@ -24,6 +27,10 @@ wrdata lna_hi_noise.txt inoise_spectrum
 wrdata chain_hi_noise.txt inoise_spectrum
 
 alter vsource acmag = 0
+alter isupply acmag = 1
+ac lin 1 2e9 2e9
+wrdata lna_hi_supply.txt v(rfin) v(core) i(vsource)
+alter isupply acmag = 0
 alter iinject acmag = 1
 ac lin 1 2e9 2e9
 wrdata protection_inject.txt v(rfin) v(core) i(vsource)
