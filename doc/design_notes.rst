@@ -365,3 +365,54 @@ Corner crossings
    1.62 V; the low-range gain at ss, -40 C and 1.98 V; NF at ss with the
    passives low) are listed in signoff/pending, not mended yet. The power
    row is judged at tt only.
+
+Real-number model
+-----------------
+
+The runs named here are `signoff sim signoff/cavrin.toml model` on the
+extracted core. The model bench simulates the protection, the amplifier and
+the buffer each alone (benches/model), writes the model's parameters and
+compares the model's S21 with an AC run of the whole IP on transistors.
+
+Supply coupling between the buffer and the amplifier
+   The first model composed S21 from the blocks' impedances and gains alone.
+   It read 0.245 dB under the transistors in the high range at tt (14.152
+   against 14.396 dB) and S11 at 2 GHz 3 dB better (-20.2 against -17.2 dB),
+   and up to 0.30 dB under at ss_cold in a run of the five corners on an
+   extraction one layout commit old. With the package shorted (0.2 ohm and
+   1 nH made 1 uohm and 1 fH) in the amplifier deck and in the whole IP, the
+   composed S21 came within 0.04 dB and S11 within 0.1 dB (-19.95 against
+   -19.84 dB) at tt. The buffer's signal current returns through the package
+   that the amplifier's supply shares, and the reuse PMOS and RL carry the
+   supply's swing into the amplifier. The buffer deck now reads the signal
+   current the buffer draws from VDD, the amplifier deck the output and input
+   voltages for a current into VDD, and the model closes that loop. The
+   high-range error is 0.062 dB at worst (ff_cold) and the low range 0.026 dB
+   (ss_hot), with S11 at 2 GHz within 0.72 dB and the noise figure within
+   0.013 dB.
+
+   The same run bears on the S11 row at 2 GHz: with the package shorted the
+   whole IP reads -19.84 dB at tt, so the shared supply costs 2.6 dB of the
+   centring, and even a perfect supply would leave the row just short of
+   -20 dB.
+
+Operating point of a stale extraction
+   Comparing the model bench's AC run of the whole IP with the sparam bench
+   showed S21 at 14.36 against 14.40 dB at tt. The sparam run had used an
+   extraction made before the last lna_core layout commit, which kept
+   capacitors on floating metal4 pieces; ngspice found no DC operating point
+   and fell back to a transient one, which left the supply current 1.5 %
+   high. `make extract` rebuilt it and both benches read 14.396 dB. The model
+   bench now fails when ngspice falls back to a transient operating point,
+   and its buffer noise deck gives each input a 1 Gohm noiseless DC path,
+   which the source's series capacitor had left floating.
+
+Range select slip and the model
+   The fault range_select (tests/faults/range_select.patch) wires the second
+   inverter of range_buf to GAIN_HI. On a copy with the patch applied,
+   `signoff sim signoff/cavrin.toml sparam model --corner tt` read gain_lo_db
+   -7.48 dB and gain_hi_db 8.75 dB, and the model bench's model_gain_lo_db
+   -7.47 dB and model_gain_hi_db 8.79 dB, against 0.48 and 14.35 dB from the
+   model bench on the design. The model follows the slip within 0.05 dB,
+   because its amplifier deck runs the patched range buffer, and sparam's
+   gain_lo row catches it.
