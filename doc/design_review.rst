@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported faults that they
 could show. A second reading of the plan and the specification added cases
-S1 and S2, and a reading of the plan for the drawn core added D1 to D5 and the
-findings on the first cut F1 to F4. Nothing in any reading was simulated. Each
+S1 and S2, a reading of the plan for the drawn core added D1 to D5 and the
+findings on the first cut F1 to F4, and a reading of the model's plan added
+M2 to M4. Nothing in any reading was simulated. M1 came from the first run of
+the model bench. Each
 case stays in this table with the test or run that covers it and where it
 stands at the last sign-off run, which simulates the extracted core.
 
@@ -166,3 +168,23 @@ stands at the last sign-off run, which simulates the extracted core.
      - medium
      - PWL corners every 20 ps in each window, the reference current rising with the supply, settling against the mean over the next window.
      - system against sparam: within 0.013 dB at tt on the schematic, and 0.044 dB (high range) and 0.024 dB (low range) on the extracted core at tt; the third harmonic reads -68 to -71 dBc.
+   * - M1
+     - A model built from blocks that each see their own supply leaves out the buffer's signal current in the package that the amplifier shares; the first model read 0.245 dB under the transistors in the high range at tt and S11 at 2 GHz 3 dB better.
+     - high
+     - The buffer deck reads its supply admittance and the amplifier deck its transimpedances from VDD to its output and input; the model closes that loop (design notes).
+     - model_hi and model_lo at every corner: 0.062 dB and 0.026 dB worst, S11 at 2 GHz within 0.72 dB, from `signoff sim signoff/cavrin.toml model` at the five corners.
+   * - M2
+     - A shunt-feedback amplifier's output impedance and noise figure depend on its source, so an amplifier deck fed from 50 ohm gives Friis the wrong stage figures.
+     - medium
+     - The amplifier deck is fed from the protection's output impedance and loaded by the buffer's input impedance, each made as R with L or C at 2 GHz; the buffer's noise deck is fed from each range's amplifier output impedance.
+     - the model's noise figure against .noise of the whole IP: within 0.013 dB at every corner (model bench).
+   * - M3
+     - Icarus compiles the model on its defaults when the parameter file is empty or short, so a bench at ff_hot could compare the typical model and pass on a partial file.
+     - medium
+     - The generator writes every parameter from the block runs; a test holds the count and the layout of the file.
+     - tests/model_bench.test (model-parameters, 39 entries); the model bench at every corner.
+   * - M4
+     - A real-number model that turns an x or z on the range pin into one of the ranges hides an unconnected pin in chip simulations.
+     - medium
+     - Every real output is NaN for x or z.
+     - tests/model/cavrin_tb.sv in `make test`: x and z give NaN on every output, and no output is NaN with the pin at 0 or 1.
