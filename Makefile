@@ -82,7 +82,12 @@ crossings: extract
 headroom:
 	signoff sim benches/design.toml headroom --schematic --corner $(CORNER) --samples 0 --out build/headroom
 
-plots: layout
+# the datasheet's curves from one run at tt on the extracted core, then the layout picture;
+# signoff sim exits 1 when a row misses (the stretch rows do at tt), and plots.tcl fails on
+# any bench output that is missing or garbled
+plots: layout extract
+	-signoff sim signoff/cavrin.toml sparam noise esd_ps esd_nd --corner tt --samples 0 --out build/plots
+	tclsh scripts/plots.tcl build/plots doc
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/cavrin_core.gds doc/cavrin_core.png
 
 clean:

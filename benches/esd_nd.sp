@@ -30,6 +30,7 @@ save vzap#branch rfin vss xdut.core xdut.clampg xdut.vssp xdut.vssc
 + xdut.xbuf.gate xdut.xbuf.source
 * steps of up to 2 ns once the zap current has decayed, to keep the run near a minute
 tran 50p 2u 0 2n
+wrdata esd_nd.txt v(xdut.g) v(vss)
 
 * vdd is node 0 here, so vdd against the gate is -v(g)
 let below = -v(xdut.g)

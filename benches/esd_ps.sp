@@ -30,6 +30,7 @@ save vzap#branch rfin vdd xdut.core xdut.clampg xdut.vddp xdut.vddc
 + xdut.xbuf.gate xdut.xbuf.source
 * steps of up to 2 ns once the zap current has decayed, to keep the run near a minute
 tran 50p 2u 0 2n
+wrdata esd_ps.txt v(xdut.g) v(vdd)
 
 meas tran vgate_peak_v max v(xdut.g)
 let izap = abs(vzap#branch)

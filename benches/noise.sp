@@ -1,4 +1,4 @@
-CAVRIN noise figure at 2 GHz in the high range
+CAVRIN noise figure from 0.5 to 3 GHz in the high range
 .include ../netlist/cavrin.spice
 .include ../netlist/lna.spice
 .include ../netlist/line70.spice
@@ -27,7 +27,7 @@ xdut rfin rfout gain_hi ibias vdd 0 cavrin
 
 .control
 set num_threads=1
-noise v(rfout) vsource lin 1 2e9 2e9
+noise v(rfout) vsource lin 26 0.5e9 3e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
