@@ -142,6 +142,7 @@ proc plots::bench_folder {run bench where} {
     return $folder
 }
 
+# rows of numbers, where an empty row ends a line segment
 proc plots::write_rows {name rows} {
     variable work
     set path [file join $work $name]
@@ -154,17 +155,11 @@ proc plots::write_rows {name rows} {
 }
 
 proc plots::write_lines {name lines} {
-    variable work
-    set path [file join $work $name]
-    set channel [open $path w]
+    set rows {}
     foreach line $lines {
-        foreach point $line {
-            puts $channel [join [lmap value $point {format %.6g $value}] " "]
-        }
-        puts $channel ""
+        lappend rows {*}$line {}
     }
-    close $channel
-    return $path
+    write_rows $name $rows
 }
 
 # Runs one gnuplot script and checks that a fresh PNG came out. The old PNG is

@@ -8,6 +8,32 @@ module cavrin_tb;
     localparam real PAD_Z21 = 100.0 * S / (1.0 - S * S);
     localparam real PAD_F = 1.0 / (S * S);
 
+    // the pad's parameters, shared by the instances built on it
+`define PAD_PROTECTION \
+        .PROT_Z11_RE(PAD_Z11), .PROT_Z11_IM(0.0), \
+        .PROT_Z21_RE(PAD_Z21), .PROT_Z21_IM(0.0), \
+        .PROT_Z22_RE(PAD_Z11), .PROT_Z22_IM(0.0), \
+        .PROT_F(PAD_F),
+`define PAD_STAGES \
+        .LNA_HI_ZIN_RE(50.0), .LNA_HI_ZIN_IM(0.0), \
+        .LNA_HI_AV_RE(1.0), .LNA_HI_AV_IM(0.0), \
+        .LNA_HI_ZOUT_RE(50.0), .LNA_HI_ZOUT_IM(0.0), \
+        .LNA_HI_F(1.0), \
+        .LNA_LO_ZIN_RE(50.0), .LNA_LO_ZIN_IM(0.0), \
+        .LNA_LO_AV_RE(10.0), .LNA_LO_AV_IM(0.0), \
+        .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0), \
+        .LNA_LO_F(2.0), \
+        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0), \
+        .LNA_HI_TOUT_RE(0.0), .LNA_HI_TOUT_IM(0.0), \
+        .LNA_LO_TIN_RE(0.0), .LNA_LO_TIN_IM(0.0), \
+        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0), \
+        .BUF_YDD_RE(0.0), .BUF_YDD_IM(0.0), \
+        .BUF_ZIN_RE(1.0e9), .BUF_ZIN_IM(0.0), \
+        .BUF_AV_RE(2.0), .BUF_AV_IM(0.0), \
+        .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0), \
+        .BUF_HI_F(1.0), .BUF_LO_F(3.0), \
+        .P1DB_HI_DBM(-10.0), .P1DB_LO_DBM(0.0)
+
     localparam real DB = 0.01;
     localparam real OHM = 0.01;
     localparam real SMALL = 1.0e-6;
@@ -21,28 +47,8 @@ module cavrin_tb;
 
     // pad with a plain stage (high range) or a noisy one (low range)
     cavrin #(
-        .PROT_Z11_RE(PAD_Z11), .PROT_Z11_IM(0.0),
-        .PROT_Z21_RE(PAD_Z21), .PROT_Z21_IM(0.0),
-        .PROT_Z22_RE(PAD_Z11), .PROT_Z22_IM(0.0),
-        .PROT_F(PAD_F),
-        .LNA_HI_ZIN_RE(50.0), .LNA_HI_ZIN_IM(0.0),
-        .LNA_HI_AV_RE(1.0), .LNA_HI_AV_IM(0.0),
-        .LNA_HI_ZOUT_RE(50.0), .LNA_HI_ZOUT_IM(0.0),
-        .LNA_HI_F(1.0),
-        .LNA_LO_ZIN_RE(50.0), .LNA_LO_ZIN_IM(0.0),
-        .LNA_LO_AV_RE(10.0), .LNA_LO_AV_IM(0.0),
-        .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0),
-        .LNA_LO_F(2.0),
-        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0),
-        .LNA_HI_TOUT_RE(0.0), .LNA_HI_TOUT_IM(0.0),
-        .LNA_LO_TIN_RE(0.0), .LNA_LO_TIN_IM(0.0),
-        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0),
-        .BUF_YDD_RE(0.0), .BUF_YDD_IM(0.0),
-        .BUF_ZIN_RE(1.0e9), .BUF_ZIN_IM(0.0),
-        .BUF_AV_RE(2.0), .BUF_AV_IM(0.0),
-        .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0),
-        .BUF_HI_F(1.0), .BUF_LO_F(3.0),
-        .P1DB_HI_DBM(-10.0), .P1DB_LO_DBM(0.0)
+        `PAD_PROTECTION
+        `PAD_STAGES
     ) pad (
         .gain_hi, .rfin,
         .rfout(pad_rfout), .gain_db(pad_gain), .s11_db(pad_s11), .nf_db(pad_nf),
@@ -52,28 +58,8 @@ module cavrin_tb;
     // the same into a 200 ohm load
     cavrin #(
         .RL(200.0),
-        .PROT_Z11_RE(PAD_Z11), .PROT_Z11_IM(0.0),
-        .PROT_Z21_RE(PAD_Z21), .PROT_Z21_IM(0.0),
-        .PROT_Z22_RE(PAD_Z11), .PROT_Z22_IM(0.0),
-        .PROT_F(PAD_F),
-        .LNA_HI_ZIN_RE(50.0), .LNA_HI_ZIN_IM(0.0),
-        .LNA_HI_AV_RE(1.0), .LNA_HI_AV_IM(0.0),
-        .LNA_HI_ZOUT_RE(50.0), .LNA_HI_ZOUT_IM(0.0),
-        .LNA_HI_F(1.0),
-        .LNA_LO_ZIN_RE(50.0), .LNA_LO_ZIN_IM(0.0),
-        .LNA_LO_AV_RE(10.0), .LNA_LO_AV_IM(0.0),
-        .LNA_LO_ZOUT_RE(50.0), .LNA_LO_ZOUT_IM(0.0),
-        .LNA_LO_F(2.0),
-        .LNA_HI_TIN_RE(0.0), .LNA_HI_TIN_IM(0.0),
-        .LNA_HI_TOUT_RE(0.0), .LNA_HI_TOUT_IM(0.0),
-        .LNA_LO_TIN_RE(0.0), .LNA_LO_TIN_IM(0.0),
-        .LNA_LO_TOUT_RE(0.0), .LNA_LO_TOUT_IM(0.0),
-        .BUF_YDD_RE(0.0), .BUF_YDD_IM(0.0),
-        .BUF_ZIN_RE(1.0e9), .BUF_ZIN_IM(0.0),
-        .BUF_AV_RE(2.0), .BUF_AV_IM(0.0),
-        .BUF_ZOUT_RE(50.0), .BUF_ZOUT_IM(0.0),
-        .BUF_HI_F(1.0), .BUF_LO_F(3.0),
-        .P1DB_HI_DBM(-10.0), .P1DB_LO_DBM(0.0)
+        `PAD_PROTECTION
+        `PAD_STAGES
     ) load (
         .gain_hi, .rfin,
         .rfout(load_rfout), .gain_db(load_gain), .s11_db(load_s11), .nf_db(load_nf),
@@ -114,10 +100,7 @@ module cavrin_tb;
     real supply_rfout, supply_gain, supply_s11, supply_nf, supply_zin_re, supply_zin_im, supply_il;
 
     cavrin #(
-        .PROT_Z11_RE(PAD_Z11), .PROT_Z11_IM(0.0),
-        .PROT_Z21_RE(PAD_Z21), .PROT_Z21_IM(0.0),
-        .PROT_Z22_RE(PAD_Z11), .PROT_Z22_IM(0.0),
-        .PROT_F(PAD_F),
+        `PAD_PROTECTION
         .LNA_HI_ZIN_RE(50.0), .LNA_HI_ZIN_IM(0.0),
         .LNA_HI_AV_RE(1.0), .LNA_HI_AV_IM(0.0),
         .LNA_HI_ZOUT_RE(50.0), .LNA_HI_ZOUT_IM(0.0),
@@ -356,5 +339,8 @@ module cavrin_tb;
             $fatal(1, "cavrin_tb: %0d of %0d checks failed", errors, checks);
         $display("PASS cavrin_tb, %0d checks", checks);
     end
+
+`undef PAD_PROTECTION
+`undef PAD_STAGES
 
 endmodule
