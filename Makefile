@@ -82,6 +82,11 @@ crossings: extract
 headroom:
 	signoff sim benches/design.toml headroom --schematic --corner $(CORNER) --samples 0 --out build/headroom
 
+# outside CI: the input 1 dB compression point of each range from 2 GHz transients at tt,
+# which the model's defaults carry
+linearity: extract
+	signoff sim benches/design.toml linearity --corner tt --samples 0 --out build/linearity
+
 # the datasheet's curves from one run at tt on the extracted core, then the layout picture;
 # signoff sim exits 1 when a row misses (the stretch rows do at tt), and plots.tcl fails on
 # any bench output that is missing or garbled

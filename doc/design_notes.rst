@@ -416,3 +416,63 @@ Range select slip and the model
    model bench on the design. The model follows the slip within 0.05 dB,
    because its amplifier deck runs the patched range buffer, and sparam's
    gain_lo row catches it.
+
+Linearity
+---------
+
+Input compression
+   benches/linearity.sp drives the whole IP from 50 ohm with a 2 GHz tone
+   into a 50 ohm load, one transient for each available power and range, and
+   scripts/linearity.tcl takes the fundamental of the source and of the
+   output over the last 40 whole cycles of each run. The gain is the output
+   amplitude over the incident wave, and the input 1 dB compression point is
+   interpolated in dB between the two powers around the first fall of 1 dB
+   below the gain at -40 dBm. `make linearity` (`signoff sim
+   benches/design.toml linearity --corner tt --samples 0`) gave on the
+   extracted core at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - range
+        - gain at -40 dBm (dB)
+        - input P1dB (dBm)
+      * - high
+        - 14.378
+        - -17.39
+      * - low
+        - 0.475
+        - -13.29
+
+   The run made 22 transients (11 powers from -40 to -12 dBm in each range)
+   in 429 s of CPU. The gains at -40 dBm lie 0.02 and 0.005 dB from S21. The
+   low range reaches its compression point with about 10 dB less output than
+   the high range (-13.8 against -4.0 dBm), which points to a limit ahead of
+   the buffer; that was not traced further. The model's defaults carry both
+   compression points.
+
+Tone start-up and step
+   Each run starts from the operating point, and only the 41 cycles after
+   800 ns are kept. A large tone shifts the gate, cascode and buffer biases,
+   which settle with time constants of up to about 250 ns, and a 150 ns start
+   read the high range 0.2 dB low at -12 dBm. Against a 1600 ns start at
+   -12 dBm (the same deck with the start changed, run directly under ngspice,
+   extracted, tt) the 800 ns start reads 0.019 dB high in the high range and
+   0.006 dB high in the low range. The step is held to 10 ps. At -30 dBm,
+   steps of 2.5, 5 and 10 ps with trapezoidal and Gear integration read the
+   high range between 14.33 and 14.36 dB. The high range is already 0.04 dB
+   into compression at -30 dBm, so the small-signal point is -40 dBm, where
+   5 ps steps read 14.401 dB against 14.396 dB from an AC run of the same
+   netlist.
+
+Diode sidewall charge in the transient
+   Above about -11 dBm the transient stops with a time step too small at the
+   pad or core node. There the pw2nd diodes pass 0.1 V of forward bias (fc
+   times php of the kit's model), beyond which ngspice's diode model, as read
+   in its source, computes the sidewall charge with the bottom junction's
+   constant in place of the sidewall's. The charge steps by about 0.2 fC a
+   diode (0.62 fF times 0.32 V), which a voltage ramp across one diode shows
+   as a single current spike. Relaxed tolerances, Gear integration and steps
+   from 2.5 to 20 ps did not carry the run past it, so the powers stop at
+   -12 dBm, where the diodes see at most 0.08 V at tt. The compression points
+   lie below that, so the figures stand.

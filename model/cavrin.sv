@@ -52,8 +52,8 @@ module cavrin #(
     parameter real BUF_LO_F = 2.82848,
 
     // compression
-    parameter real P1DB_HI_DBM = -15.0,
-    parameter real P1DB_LO_DBM = -5.0
+    parameter real P1DB_HI_DBM = -17.385,
+    parameter real P1DB_LO_DBM = -13.289
 ) (
     input  logic gain_hi,
     input  real  rfin,

@@ -90,13 +90,8 @@ proc plots::nf_series {path resistance} {
 proc plots::zap_series {path sign} {
     set what [file tail $path]
     set rows {}
-    set number 0
-    foreach row [rf::read_table $path 4] {
-        incr number
-        lassign $row time gate time_rail rail
-        if {$time_rail != $time} {
-            rf::fail "$what point $number: time columns disagree"
-        }
+    foreach row [rf::read_series $path 2] {
+        lassign $row time gate rail
         lappend rows [list [expr {$time * 1e9}] [expr {$sign * $gate}] [expr {$sign * $rail}]]
     }
     if {[llength $rows] < 2} {

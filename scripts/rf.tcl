@@ -85,6 +85,27 @@ proc rf::read_table {path columns} {
     return $rows
 }
 
+# Reads ngspice's wrdata of COUNT real vectors, each written as {t v}. Every
+# row must carry one time in all its time columns. Returns rows of {t v1 .. vN}.
+proc rf::read_series {path count} {
+    set what [file tail $path]
+    set series {}
+    set number 0
+    foreach row [read_table $path [expr {2 * $count}]] {
+        incr number
+        set time [lindex $row 0]
+        set values {}
+        foreach {at value} $row {
+            if {$at != $time} {
+                fail "$what point $number: time columns disagree"
+            }
+            lappend values $value
+        }
+        lappend series [list $time {*}$values]
+    }
+    return $series
+}
+
 # complex numbers as {re im}
 proc rf::cmul {a b} {
     lassign $a ar ai

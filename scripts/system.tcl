@@ -16,18 +16,10 @@ proc system::read_run {path} {
     foreach name $names {
         dict set columns $name {}
     }
-    set number 0
-    foreach row [rf::read_table $path 10] {
-        incr number
-        set time [lindex $row 0]
-        foreach column {2 4 6 8} {
-            if {[lindex $row $column] != $time} {
-                rf::fail "[file tail $path] point $number: time columns disagree"
-            }
-        }
-        dict lappend columns time $time
-        foreach name $names column {1 3 5 7 9} {
-            dict lappend columns $name [lindex $row $column]
+    foreach row [rf::read_series $path 5] {
+        dict lappend columns time [lindex $row 0]
+        foreach name $names value [lrange $row 1 end] {
+            dict lappend columns $name $value
         }
     }
     return $columns
