@@ -308,6 +308,10 @@ Pad node capacitance
    from metal2 over the tap stripes. That metal2 was dropped and the stripes
    shortened to 8 um (115 fF), and the wider taps of the final pair bring it
    to 125 fF, so the pad node holds about 395 fF against the 350 fF budget.
+   The pad and the pair's junctions at their DC bias hold 271 fF alone, and
+   the junctions are set by the 100 um perimeter that each pad diode needs
+   for the zap current, which leaves 79 fF for wiring, less than any of the
+   three layouts reached. The budget stays open as out of reach.
 
 Drawn trigger
    The clamp's wiring adds about 0.5 pF on the trigger node, which raised the
@@ -363,8 +367,87 @@ Corner crossings
    The run is of the final commit's extraction. The transient gains follow
    S21 within 0.08 dB and settling stays under 0.94 us. The misses (S11, the low-range gain and NF at ff, 85 C and
    1.62 V; the low-range gain at ss, -40 C and 1.98 V; NF at ss with the
-   passives low) are listed in signoff/pending, not mended yet. The power
-   row is judged at tt only.
+   passives low) were then taken up in the notes below. The power row is
+   judged at tt only.
+
+Supply dependence of the cascode bias
+   At ss, -40 C and 1.98 V the low range read 3.11 dB against 2.43 dB at
+   ss_cold. The higher supply lifted VCAS from 1.19 to 1.32 V, because the
+   10 um PMOS copy in the bias left triode, and M1's drain and current rose
+   with it. At ff, 85 C and 1.62 V the same copy ran 29 % short and VCAS fell
+   to 1.07 V, which cost 2.05 dB of low-range gain, 0.75 dB of NF and the
+   input match. At ss with the passives low NF read 5.06 dB, with the
+   cascode source resistor 14 % low and M1's drain at 0.23 V. Each change
+   below was run at the crossings (`signoff sim benches/design.toml sparam
+   noise`) and at the five sign-off corners (`signoff sim
+   signoff/cavrin.toml sparam noise`, with power at tt), extracted core:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - ff, 85 C, 1.62 V: S11 hi / S21 lo / NF (dB)
+        - ss, -40 C, 1.98 V: S21 lo (dB)
+        - ss, passives low: NF (dB)
+        - sign-off corners
+      * - none
+        - -7.09 / -4.58 / 5.75
+        - 3.11
+        - 5.06
+        - NF 4.996 (ff_hot), S11 hi -8.34 (ss_hot)
+      * - bias PMOS at 40 um
+        - -7.37 / -4.20 / 5.58
+        - 3.12
+        - 4.98
+        - met, NF 4.85 (ff_hot)
+      * - NMOS cascode on the bias copy, with a start-up resistor
+        - -6.11 / -6.19 / 6.49
+        - 2.91
+        - 5.26
+        - S11 hi -7.14, S21 lo -4.14, NF 5.63 (ff_hot), missed
+      * - Rp at 230 ohm
+        - -7.13 / -1.88 / 5.76
+        - 5.78
+        - 5.07
+        - S21 lo 5.03 (ss_cold), missed
+      * - Rp at 132 ohm
+        - -7.08 / -4.85 / 5.75
+        - 2.83
+        - 5.06
+        - met, S21 lo -2.81 (ff_hot)
+      * - cascode source resistor at 5.4 kohm
+        - -7.32 / -4.26 / 5.61
+        - 3.21
+        - 4.92
+        - met, NF 4.87 (ff_hot)
+      * - bias PMOS at 40 um and Rp at 132 ohm, kept
+        - -7.37 / -4.47 / 5.58
+        - 2.85
+        - 4.97
+        - met, NF 4.85 (ff_hot), S11 hi -8.44 (ss_hot)
+
+   The kept pair mends the two ss crossings and widens the NF and S11
+   margins at the sign-off corners. Over 30 mismatch samples it read 0.92 to
+   2.80 dB at ss_cold and -3.43 to -1.86 dB at ff_hot in the low range, and
+   the system bench 14.45 and 0.27 dB at tt, so the mismatch row at ss_cold
+   is now met and the one at ff_hot misses by 0.43 dB. Without the start-up resistor
+   the cascoded bias copy settled at zero current. At ff, 85 C and 1.62 V
+   the low range spans 7.3 dB to the ss, -40 C, 1.98 V crossing against a
+   6 dB window, so no value of Rp serves both, and S11 and NF moved by at
+   most 0.3 dB with any change tried. That crossing stays listed as out of
+   reach; a reference for VCAS that does not follow the supply, or a longer
+   M1 in the drawn core, was not tried.
+
+Power budget
+   The plan's 20 mW budget at tt was run three times against the
+   22.9 mW of the first drawn core (same runs as above): the follower and its
+   sink at 42 fingers read 21.5 mW with NF 5.02 dB at ff_hot; a resistor from
+   VDD to the reuse gate, which cut the reuse current by 1 mA, read 22.7 mW,
+   because RL took 0.79 mA of it, with S11 hi -7.74 dB at ss_hot; and 13 uA
+   taken from the reference diode read 19.6 mW with NF 5.29 dB and the low
+   range at -3.50 dB (ff_hot). The power that the noise figure needs at
+   ff_hot sits above the budget, so it stays open as out of reach; the
+   25 mW limit is met.
 
 Real-number model
 -----------------

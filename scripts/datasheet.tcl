@@ -14,7 +14,8 @@ namespace eval datasheet {
         nf "Noise figure at 2 GHz, high range" "source at 290 K" "5 max"
         mu_hi "Stability factor mu, high range" "0.1 to 10 GHz" "1 min"
         mu_lo "Stability factor mu, low range" "0.1 to 10 GHz" "1 min"
-        function_tt "Transient gain, high range" "tt, 30 mismatch samples" "9 min"
+        gain_hi_mismatch "S21 at 2 GHz, high range" "tt, 30 mismatch samples" "9 min"
+        function_tt "Transient gain, high range" "-40 dBm tone at 2 GHz, tt" "9 min"
         function_hi "Transient gain, high range" "-40 dBm tone at 2 GHz" "9 min"
         function_lo "Transient gain, low range" "-40 dBm tone at 2 GHz" "-3 to 3"
         power "Power, larger of the two ranges" "tt, after a 10 us supply ramp" "25 max"
@@ -55,29 +56,25 @@ proc datasheet::read_values {path} {
 }
 
 # least, typical (the tt values, as a range where there are several) and
-# greatest of one row, with its unit and source
+# greatest of one row, with its unit
 proc datasheet::summary {entries row} {
     set least Inf
     set greatest -Inf
     set typical {}
     set units {}
-    set sources {}
     foreach entry $entries {
-        lassign $entry where value unit netlist
+        lassign $entry where value unit
         if {$value < $least} {
             set least $value
         }
         if {$value > $greatest} {
             set greatest $value
         }
-        if {$where eq "tt" || [string match "tt_*" $where]} {
+        if {[lindex [split $where " "] 0] eq "tt"} {
             lappend typical $value
         }
         if {$unit ni $units} {
             lappend units $unit
-        }
-        if {$netlist ni $sources} {
-            lappend sources $netlist
         }
     }
     if {[llength $units] != 1} {
@@ -90,7 +87,7 @@ proc datasheet::summary {entries row} {
     } else {
         set typ "[format %.3g [tcl::mathfunc::min {*}$typical]] to [format %.3g [tcl::mathfunc::max {*}$typical]]"
     }
-    list [format %.3g $least] $typ [format %.3g $greatest] [lindex $units 0] [join [lsort $sources] ", "]
+    list [format %.3g $least] $typ [format %.3g $greatest] [lindex $units 0]
 }
 
 proc datasheet::table {values run {rows ""}} {
@@ -109,14 +106,13 @@ proc datasheet::table {values run {rows ""}} {
         "     - typ" \
         "     - max" \
         "     - limit" \
-        "     - unit" \
-        "     - netlist"]
+        "     - unit"]
     foreach {row parameter condition limit} $rows {
         if {![dict exists $values $row]} {
             rf::fail "values.csv has no row $row"
         }
-        lassign [summary [dict get $values $row] $row] least typ greatest unit source
-        foreach cell [list $parameter $condition $least $typ $greatest $limit $unit $source] prefix {"   * - " "     - " "     - " "     - " "     - " "     - " "     - " "     - "} {
+        lassign [summary [dict get $values $row] $row] least typ greatest unit
+        foreach cell [list $parameter $condition $least $typ $greatest $limit $unit] prefix {"   * - " "     - " "     - " "     - " "     - " "     - " "     - "} {
             lappend lines [string trimright "$prefix$cell"]
         }
     }
