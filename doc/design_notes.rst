@@ -151,7 +151,7 @@ Coupling loss
 
 Negative input resistance
    The follower showed -5 to -7 ohm in series with its input from 2 to 10 GHz
-   into the 50 ohm port (|S11| up to 1.04). A 20 ohm gate resistor removed it
+   into the 50 ohm port (a magnitude of S11 up to 1.04). A 20 ohm gate resistor removed it
    at no cost in gain.
 
 Sink gate coupling
@@ -521,16 +521,18 @@ Input compression
         - gain at -40 dBm (dB)
         - input P1dB (dBm)
       * - high
-        - 14.378
-        - -17.39
+        - 14.480
+        - -17.28
       * - low
-        - 0.475
-        - -13.29
+        - 0.292
+        - -13.02
 
-   The run made 22 transients (11 powers from -40 to -12 dBm in each range)
-   in 429 s of CPU. The gains at -40 dBm lie 0.02 and 0.005 dB from S21. The
+   The run made 22 transients (11 powers from -40 to -12 dBm in each range),
+   which took 429 s of CPU in the first run, made before the bias mirror
+   change (-17.39 and -13.29 dBm then). The gains at -40 dBm lie 0.02 and
+   0.001 dB from S21 of the sign-off run. The
    low range reaches its compression point with about 10 dB less output than
-   the high range (-13.8 against -4.0 dBm), which points to a limit ahead of
+   the high range (-13.7 against -3.8 dBm), which points to a limit ahead of
    the buffer; that was not traced further. The model's defaults carry both
    compression points.
 
