@@ -35,14 +35,14 @@ stands at the last sign-off run, which simulates the extracted core.
      - LNA voltage gain of 18 dB or more (Rf near 450 ohm, gm RL near 11),
        buffer -5 dB, S21 budget 11.5 dB at tt and 10 dB at ff_cold, low
        range re-centred with Rf || Rp near 150 ohm.
-     - gain_hi and function_hi at every corner: S21 11.50 dB at ff_hot and 14.40 dB at tt, transient 11.43 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The 11.5 dB budget at tt and 10 dB at ff_cold (13.10 dB) are met.
+     - gain_hi and function_hi at every corner: S21 11.75 dB at ff_hot and 14.50 dB at tt, transient 11.68 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The 11.5 dB budget at tt and 10 dB at ff_cold (13.27 dB) are met.
    * - R3
      - Nodal noise of the first sizing put the chain NF at 4.7 to 5.5 dB at
        ss_hot against the 5 dB row.
      - high
      - NF budget derived from the same gm RL as the gain, 3.5 dB at tt and
        4.3 dB at ss_hot.
-     - nf at every corner with the gate resistance: 3.91 dB at tt and 4.996 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and from signoff run signoff/cavrin_core.toml. The 4.5 dB budget is open in signoff/pending (three attempts in the design notes).
+     - nf at every corner with the gate resistance: 3.88 dB at tt and 4.85 dB at ff_hot, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and from signoff run signoff/cavrin_core.toml. The 4.5 dB budget is open in signoff/pending (three attempts in the design notes).
    * - R4
      - An NMOS range switch on the output side stays off in the low range at
        ss_cold, and an NMOS passing VCAS to the M3 gate passes only about
@@ -50,7 +50,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - medium
      - Cf on the output side so that Msw sits at the gate DC level; the M3
        gate takes VCAS through a transmission gate.
-     - gain_lo, s11_lo and function_lo at ss_cold: 2.43 dB, -10.95 dB and 2.34 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The feedback capacitor is split so that Msw switches at 0 V; the M3 gate takes VCAS through a transmission gate.
+     - gain_lo, s11_lo and function_lo at ss_cold: 2.16 dB, -10.83 dB and 2.07 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). The feedback capacitor is split so that Msw switches at 0 V; the M3 gate takes VCAS through a transmission gate.
    * - R5
      - A 50 ohm load beside the sparam port halves the load and flatters mu;
        a source resistor given temp=290 is at 290 C and reads the NF low.
@@ -90,7 +90,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - RB (Cin + Cf (1 + gm RL)) at most 200 ns; the system bench switches
        both ways and measures each window five time constants after its
        switch.
-     - system prints settle_hi_ns and settle_lo_ns against the gate's settled value: at most 0.95 us over the corners and crossings, before each window at 1 us, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml) and make crossings.
+     - system prints settle_hi_ns and settle_lo_ns against the gate's settled value: at most 0.94 us over the corners, before each window at 1 us, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml); the crossings read at most 0.94 us in make crossings before the bias mirror change.
    * - R10
      - A 13 us system transient at 10 ps steps takes 6 to 22 minutes a
        corner on extracted netlists.
@@ -102,7 +102,7 @@ stands at the last sign-off run, which simulates the extracted core.
      - With Cin of 15 pF the worst S11 is -11.8 dB at 0.5 GHz at ff.
      - low
      - Cin of at least 20 pF and a core node budget of 700 fF.
-     - s11_hi and s11_lo at ff_cold: -10.43 dB and -9.58 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). Cin is 20 pF.
+     - s11_hi and s11_lo at ff_cold: -10.70 dB and -9.33 dB, from the sign-off run of the extracted core (signoff run signoff/cavrin.toml). Cin is 20 pF.
    * - S1
      - The ESD benches take the path resistance from a hand-set model that
        nothing ties to the drawn diodes, contacts and buses. A drawn path of
@@ -157,12 +157,12 @@ stands at the last sign-off run, which simulates the extracted core.
      - M1's gate resistance is in neither the kit's model nor the extraction; fed from one end its fingers add about 7 ohm.
      - high
      - Every M1 finger is contacted at both ends; the estimate from the drawn fingers (4.1 ohm) sits in series with g in lna.
-     - nf at every corner: 4.996 dB worst (ff_hot), over the 4.5 dB budget, which is open in signoff/pending.
+     - nf at every corner: 4.85 dB worst (ff_hot), over the 4.5 dB budget, which is listed in signoff/pending as out of reach.
    * - F3
      - S11 at 2 GHz is -0.08 - j0.14 at tt, not at the centre of the chart.
      - medium
      - The line delay and the LNA's Rf were retuned with the drawn core; project row s11_2ghz_hi at most -20 dB at tt.
-     - sparam s11_2ghz_hi_db: -17.24 dB at tt (-0.136 - j0.018), missed and listed out of reach in signoff/pending after three attempts, because -20.2 dB at tt came only with a setting that broke the binding S11 row at ss_hot (design notes), from the sign-off run of the extracted core (signoff run signoff/cavrin.toml), with its real and imaginary parts printed.
+     - sparam s11_2ghz_hi_db: -17.67 dB at tt (-0.130 - j0.012), missed and listed out of reach in signoff/pending after three attempts, because -20.2 dB at tt came only with a setting that broke the binding S11 row at ss_hot (design notes), from the sign-off run of the extracted core (signoff run signoff/cavrin.toml), with its real and imaginary parts printed.
    * - F4
      - The system windows ran at 66 to 85 ps steps, the gain read 0.25 dB low with a false harmonic; the reference current was on from the start; settling was taken against the onset value.
      - medium
