@@ -103,12 +103,13 @@ Vds - Vdsat at least and 0.84 V across RL. The corner crossings, the attempts
 made at them and what one of them still misses are in doc/design_notes.rst
 and signoff/pending.
 
-The models sign-off run takes about 9 minutes on 8 cores, of which the three
-planted faults take 5 (the layout fault remakes the layout and extraction at
-every corner), and the core's run about 70 s, most of it DRC. The longest
+The models sign-off run takes about 7 minutes on 8 cores, of which the three
+planted faults take 6 (the layout fault remakes the layout and extraction at
+every corner), and the core's run under 2 minutes, most of it DRC. The longest
 single run, the system transient on the extracted core, takes 28 s of CPU at
 ss_cold (`signoff sim` of system alone, one core), within the 3 minutes a
-corner. PENDING_CI_TIME
+corner. `.ci/run` on a clean clone with an empty HOME spent 490 s in `make
+test` on 8 cores, after the package installation.
 
 Open items, each with its reason, are in `signoff/pending`. The design review
 cases and where each stands are in `doc/design_review.rst`, and the design
