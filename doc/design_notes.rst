@@ -426,6 +426,14 @@ Supply dependence of the cascode bias
         - 4.97
         - met, NF 4.85 (ff_hot), S11 hi -8.44 (ss_hot)
 
+   `make crossings` on the kept design read, at the four crossings (ss,
+   -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with the passives low; ff with the
+   passives high): S11 hi -11.24, -7.37, -9.83 and -9.24 dB; S21 hi 16.83,
+   9.88, 12.67 and 15.78 dB; S21 lo 2.85, -4.47, -1.11 and 1.98 dB; NF 2.85,
+   5.58, 4.97 and 2.78 dB; power 26.3, 19.0, 21.1 and 25.9 mW (the power row
+   is judged at tt); the transient gains within 0.07 dB of S21 and settling
+   under 0.94 us.
+
    The kept pair mends the two ss crossings and widens the NF and S11
    margins at the sign-off corners. Over 30 mismatch samples it read 0.92 to
    2.80 dB at ss_cold and -3.43 to -1.86 dB at ff_hot in the low range, and
