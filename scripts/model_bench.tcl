@@ -60,14 +60,7 @@ proc model_bench::read_noise {path resistance} {
         rf::fail "$name: [llength $rows] points where one was run"
     }
     set density [lindex [rf::at_frequency $rows $frequency $name] 1]
-    if {$density <= 0} {
-        rf::fail "$name: noise density $density is not positive"
-    }
-    set factor [rf::noise_factor $density $resistance]
-    if {$factor < 0.999} {
-        rf::fail "$name: noise factor [format %.4f $factor] is below one"
-    }
-    return $factor
+    rf::checked_noise_factor $density $resistance $name
 }
 
 # Z-parameters from two excitations, each {v1 v2 i1 i2} with the currents
@@ -123,15 +116,14 @@ proc model_bench::buffer {folder} {
     set zin [rf::cdiv $vin [source_current $current]]
     set gain [rf::cdiv $vout $vin]
 
-    lassign [read_ac [file join $folder buffer_inject.txt] 3] vin vout current
-    set admittance [rf::csub [rf::cdiv {1.0 0.0} $vout] [list [expr {1.0 / $reference}] 0.0]]
+    set injected [lindex [read_ac [file join $folder buffer_inject.txt] 3] 1]
+    set admittance [rf::csub [rf::cdiv {1.0 0.0} $injected] [list [expr {1.0 / $reference}] 0.0]]
     set zout [rf::cdiv {1.0 0.0} $admittance]
 
     # open-circuit gain of the Thevenin source that gives GAIN into the load
     set open [rf::cmul $gain [rf::cdiv [rf::cadd $zout [list $reference 0.0]] [list $reference 0.0]]]
 
     # signal current drawn from the supply for each volt at the input
-    lassign [read_ac [file join $folder buffer_source.txt] 3] vin
     set drawn [source_current [lindex [read_ac [file join $folder buffer_supply.txt] 1] 0]]
     dict create zin $zin zout $zout av $open ydd [rf::cdiv $drawn $vin] \
         gain_db [rf::db20 [rf::cabs $gain]]

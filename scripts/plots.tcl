@@ -71,15 +71,8 @@ proc plots::nf_series {path resistance} {
     set rows {}
     foreach row [rf::read_table $path 2] {
         lassign $row frequency density
-        if {$density <= 0} {
-            rf::fail "$what: noise density $density at [expr {$frequency / 1e9}] GHz is not positive"
-        }
-        set factor [rf::noise_factor $density $resistance]
-
-        # A factor under one means the source resistor's own noise is missing.
-        if {$factor < 0.999} {
-            rf::fail "$what: noise factor [format %.4f $factor] at [expr {$frequency / 1e9}] GHz is below one"
-        }
+        set factor [rf::checked_noise_factor $density $resistance \
+            "$what at [expr {$frequency / 1e9}] GHz"]
         lappend rows [list [expr {$frequency / 1e9}] [expr {10.0 * log10($factor)}]]
     }
     return $rows

@@ -253,20 +253,25 @@ proc rf::noise_factor {density resistance} {
     expr {$density ** 2 / (4.0 * $boltzmann * $t0 * $resistance)}
 }
 
-proc rf::nf_figure {path resistance} {
-    set what [file tail $path]
-    set point [at_frequency [read_table $path 2] 2e9 $what]
-    set density [lindex $point 1]
+# noise factor of a density read from a run, which must be positive and leave
+# the factor at one or more; WHERE names the point in a failure
+proc rf::checked_noise_factor {density resistance where} {
     if {$density <= 0} {
-        fail "$what: noise density $density at 2 GHz is not positive"
+        fail "$where: noise density $density is not positive"
     }
     set factor [noise_factor $density $resistance]
 
     # A factor under one means the source resistor's own noise is missing.
     if {$factor < 0.999} {
-        fail "$what: noise factor [format %.4f $factor] is below one"
+        fail "$where: noise factor [format %.4f $factor] is below one"
     }
-    expr {10.0 * log10($factor)}
+    return $factor
+}
+
+proc rf::nf_figure {path resistance} {
+    set what [file tail $path]
+    set point [at_frequency [read_table $path 2] 2e9 $what]
+    expr {10.0 * log10([checked_noise_factor [lindex $point 1] $resistance "$what at 2 GHz"])}
 }
 
 # Reads lines of a name and a number into a dict. Names must not repeat.
