@@ -1,16 +1,22 @@
 rail clamp in the unbiased core, 10 us supply ramp and leakage
+* package: VDD through 0.2 ohm and 1 nH, VSS through 0.05 ohm and lvss, the supply at
+* board ground (node 0)
+.param lvss=0.25n
 vsup sup 0 pwl(0 0 10u {vdd})
-rsup sup vdd 1
+rpackage sup package 0.2
+lpackage package vdd 1n
+rground vss ground 0.05
+lground ground 0 {lvss}
 
 * every amplifier device held off: n gates at vss, p gates at vdd, the range pins
 * in the high range, the line ends returned to vss as through rdc
-xdut pad core 0 d out p f 0 vdd vdd 0 vdd 0 0 clampg vddp vssp vddc vssc vdd 0 cavrin_core
-rpad pad 0 5k
-rcore core 0 5k
-rd d 0 1g
-rout out 0 1g
-rp p 0 1g
-rf f 0 1g
+xdut pad core vss d out p f vss vdd vdd vss vdd vss vss clampg vddp vssp vddc vssc vdd vss cavrin_core
+rpad pad vss 5k
+rcore core vss 5k
+rd d vss 1g
+rout out vss 1g
+rp p vss 1g
+rf f vss 1g
 
 .control
 set num_threads=1

@@ -4,18 +4,22 @@ CAVRIN headroom of the signal path in both ranges, from the schematic's operatin
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
 
-* supply through the package
+* package: VDD through 0.2 ohm and 1 nH, VSS through 0.05 ohm and lvss, with the
+* ports and the supply and bias sources at board ground (node 0)
+.param lvss=0.25n
 vsupply supply 0 {vdd}
 rpackage supply package 0.2
 lpackage package vdd 1n
-ibias vdd ibias 100u
-rbias vdd ibias 1meg
+rground vss ground 0.05
+lground ground 0 {lvss}
+ibias 0 ibias 100u
+rbias ibias 0 1meg
 vgain gain 0 {vdd}
 rgain gain gain_hi 1k
 rport1 rfin 0 50
 rport2 rfout 0 50
 
-xdut rfin rfout gain_hi ibias vdd 0 cavrin
+xdut rfin rfout gain_hi ibias vdd vss cavrin
 
 * Vds - Vdsat of each device in volts, read from the schematic only (make headroom runs
 * it with --schematic), because an extracted block renumbers its devices
@@ -35,7 +39,7 @@ echo "follower_hi $&margin" >> headroom.txt
 let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vdsat])
 echo "sink_hi $&margin" >> headroom.txt
 let rl_drop_hi_v = v(vdd) - v(xdut.out)
-let out_hi_v = v(xdut.out)
+let out_hi_v = v(xdut.out) - v(vss)
 echo "rl_drop_hi_v = $&rl_drop_hi_v"
 echo "out_hi_v = $&out_hi_v"
 
@@ -55,7 +59,7 @@ echo "follower_lo $&margin" >> headroom.txt
 let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vdsat])
 echo "sink_lo $&margin" >> headroom.txt
 let rl_drop_lo_v = v(vdd) - v(xdut.out)
-let out_lo_v = v(xdut.out)
+let out_lo_v = v(xdut.out) - v(vss)
 echo "rl_drop_lo_v = $&rl_drop_lo_v"
 echo "out_lo_v = $&out_lo_v"
 .endc

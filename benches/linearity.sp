@@ -4,14 +4,18 @@ CAVRIN input 1 dB compression at 2 GHz in both ranges
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
 
-* supply through the package
+* package: VDD through 0.2 ohm and 1 nH, VSS through 0.05 ohm and lvss, with the
+* ports and the supply and bias sources at board ground (node 0)
+.param lvss=0.25n
 vsupply supply 0 {vdd}
 rpackage supply package 0.2
 lpackage package vdd 1n
+rground vss ground 0.05
+lground ground 0 {lvss}
 
 * reference current with its finite source impedance
-ibias vdd ibias 100u
-rbias vdd ibias 1meg
+ibias 0 ibias 100u
+rbias ibias 0 1meg
 
 * range pin through its driver resistance
 vgain gain 0 {vdd}
@@ -22,7 +26,7 @@ vsource emf 0 dc 0 sin(0 1m 2e9)
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout gain_hi ibias vdd 0 cavrin
+xdut rfin rfout gain_hi ibias vdd vss cavrin
 
 * Each run starts from the operating point and keeps the 41 cycles after 800 ns. A large
 * tone shifts the gate, cascode and buffer biases, which settle with time constants of

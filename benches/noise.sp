@@ -7,11 +7,16 @@ CAVRIN noise figure from 0.5 to 3 GHz in the high range
 .include ../netlist/bias.spice
 .include ../netlist/outbuf.spice
 
+* package: VDD through 0.2 ohm and 1 nH, VSS through 0.05 ohm and lvss, with the
+* ports and the supply and bias sources at board ground (node 0)
+.param lvss=0.25n
 vsupply supply 0 {vdd}
 rpackage supply package 0.2
 lpackage package vdd 1n
-ibias vdd ibias 100u
-rbias vdd ibias 1meg
+rground vss ground 0.05
+lground ground 0 {lvss}
+ibias 0 ibias 100u
+rbias ibias 0 1meg
 vgain gain 0 {vdd}
 rgain gain gain_hi 1k
 
@@ -23,7 +28,7 @@ vsource source 0 dc 0 ac 1
 rsource source rfin 50 temp=-10.15
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout gain_hi ibias vdd 0 cavrin
+xdut rfin rfout gain_hi ibias vdd vss cavrin
 
 .control
 set num_threads=1

@@ -4,12 +4,18 @@ CAVRIN supply power after a 10 us supply ramp, each range
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
 
-* 10 us supply ramp through the package
+* package: VDD through 0.2 ohm and 1 nH, VSS through 0.05 ohm and lvss, with the
+* ports and the supply and bias sources at board ground (node 0)
+.param lvss=0.25n
+
+* 10 us supply ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
 rpackage supply package 0.2
 lpackage package vdd 1n
-ibias vdd ibias 100u
-rbias vdd ibias 1meg
+rground vss ground 0.05
+lground ground 0 {lvss}
+ibias 0 ibias 100u
+rbias ibias 0 1meg
 
 * the range pin rises with the supply in the high range
 vgain gain 0 pwl(0 0 10u {vdd})
@@ -17,7 +23,7 @@ rgain gain gain_hi 1k
 
 rport1 rfin 0 50
 rport2 rfout 0 50
-xdut rfin rfout gain_hi ibias vdd 0 cavrin
+xdut rfin rfout gain_hi ibias vdd vss cavrin
 
 .control
 set num_threads=1

@@ -4,14 +4,18 @@ CAVRIN S-parameters in both ranges
 .include ../netlist/line70.spice
 .include ../netlist/pad_model.spice
 
-* supply through the package
+* package: VDD through 0.2 ohm and 1 nH, VSS through 0.05 ohm and lvss, with the
+* ports and the supply and bias sources at board ground (node 0)
+.param lvss=0.25n
 vsupply supply 0 {vdd}
 rpackage supply package 0.2
 lpackage package vdd 1n
+rground vss ground 0.05
+lground ground 0 {lvss}
 
 * reference current with its finite source impedance
-ibias vdd ibias 100u
-rbias vdd ibias 1meg
+ibias 0 ibias 100u
+rbias ibias 0 1meg
 
 * range pin through its driver resistance
 vgain gain 0 {vdd}
@@ -21,7 +25,7 @@ rgain gain gain_hi 1k
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout gain_hi ibias vdd 0 cavrin
+xdut rfin rfout gain_hi ibias vdd vss cavrin
 
 .control
 set num_threads=1
