@@ -55,23 +55,77 @@ proc datasheet::read_values {path} {
     return $values
 }
 
-# least, typical (the tt values, as a range where there are several) and
-# greatest of one row, with its unit
-proc datasheet::summary {entries row} {
+# A limit as printed ("9 min", "5 max", "-3 to 3") as {least greatest}, with
+# -Inf or Inf for the open side.
+proc datasheet::bounds {limit row} {
+    set number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+    if {[regexp "^($number) min\$" $limit -> least]} {
+        return [list [expr {double($least)}] Inf]
+    }
+    if {[regexp "^($number) max\$" $limit -> greatest]} {
+        return [list -Inf [expr {double($greatest)}]]
+    }
+    if {[regexp "^($number) to ($number)\$" $limit -> least - - greatest]} {
+        return [list [expr {double($least)}] [expr {double($greatest)}]]
+    }
+    rf::fail "row $row: limit '$limit' is not 'X min', 'X max' or 'X to Y'"
+}
+
+# margin of one value to the limit, negative outside it
+proc datasheet::margin {value bounds} {
+    lassign $bounds least greatest
+    expr {min($value - $least, $greatest - $value)}
+}
+
+# The typical value is the one at tt, 27 C and 1.8 V where the row runs there,
+# else the tt values (as a range where there are several).
+proc datasheet::typical {entries} {
+    set nominal {}
+    set typical {}
+    foreach entry $entries {
+        lassign $entry where value
+        set words [split $where " "]
+        if {[lindex $words 0] ne "tt"} {
+            continue
+        }
+        lappend typical $value
+        if {$where eq "tt" || $where eq "tt temp=27 vdd=1.8"} {
+            lappend nominal $value
+        }
+    }
+    if {[llength $nominal]} {
+        return [format %.3g [lindex $nominal 0]]
+    }
+    if {[llength $typical] == 0} {
+        return ""
+    }
+    if {[llength $typical] == 1} {
+        return [format %.3g [lindex $typical 0]]
+    }
+    return "[format %.3g [tcl::mathfunc::min {*}$typical]] to [format %.3g [tcl::mathfunc::max {*}$typical]]"
+}
+
+# least, typical and greatest of one row with its unit, the point nearest to
+# or furthest outside the limit, and how many points miss it
+proc datasheet::summary {entries row limit} {
+    set bounds [bounds $limit $row]
     set least Inf
     set greatest -Inf
-    set typical {}
+    set worst ""
+    set worstMargin Inf
+    set misses 0
     set units {}
     foreach entry $entries {
         lassign $entry where value unit
-        if {$value < $least} {
-            set least $value
+        set least [expr {min($least, $value)}]
+        set greatest [expr {max($greatest, $value)}]
+        set margin [margin $value $bounds]
+        if {$margin < $worstMargin} {
+            set worstMargin $margin
+            set worst $where
         }
-        if {$value > $greatest} {
-            set greatest $value
-        }
-        if {[lindex [split $where " "] 0] eq "tt"} {
-            lappend typical $value
+        if {$margin < 0} {
+            incr misses
         }
         if {$unit ni $units} {
             lappend units $unit
@@ -80,17 +134,43 @@ proc datasheet::summary {entries row} {
     if {[llength $units] != 1} {
         rf::fail "row $row has units [join $units {, }]"
     }
-    if {[llength $typical] == 0} {
-        set typ ""
-    } elseif {[llength $typical] == 1} {
-        set typ [format %.3g [lindex $typical 0]]
-    } else {
-        set typ "[format %.3g [tcl::mathfunc::min {*}$typical]] to [format %.3g [tcl::mathfunc::max {*}$typical]]"
-    }
-    list [format %.3g $least] $typ [format %.3g $greatest] [lindex $units 0]
+    list [format %.3g $least] [typical $entries] [format %.3g $greatest] [lindex $units 0] $worst $misses
 }
 
-proc datasheet::table {values run {rows ""}} {
+# Reads signoff/pending into a dict: spec row -> reason, for the keys
+# NAME:spec:ROW and NAME:spec:ROW:ITEM.
+proc datasheet::read_pending {path} {
+    set pending [dict create]
+    foreach line [rf::read_lines $path] {
+        lassign $line number fields
+        set key [lindex $fields 0]
+        set parts [split $key :]
+        if {[llength $parts] >= 3 && [lindex $parts 1] eq "spec"} {
+            dict set pending [lindex $parts 2] [join [lrange $fields 1 end] " "]
+        }
+    }
+    return $pending
+}
+
+# what the table says of a row: met, or unmet with the reason's kind
+proc datasheet::status {misses row pending} {
+    if {$misses == 0} {
+        if {[dict exists $pending $row]} {
+            rf::fail "row $row is met at every point but still stands in the pending list"
+        }
+        return "met"
+    }
+    if {![dict exists $pending $row]} {
+        return "unmet"
+    }
+    set reason [dict get $pending $row]
+    if {[string match "out of reach*" $reason]} {
+        return "unmet, out of reach"
+    }
+    return "unmet, open"
+}
+
+proc datasheet::table {values run pending {rows ""}} {
     if {$rows eq ""} {
         set rows $datasheet::rows
     }
@@ -106,13 +186,16 @@ proc datasheet::table {values run {rows ""}} {
         "     - typ" \
         "     - max" \
         "     - limit" \
-        "     - unit"]
+        "     - unit" \
+        "     - worst at" \
+        "     - status"]
     foreach {row parameter condition limit} $rows {
         if {![dict exists $values $row]} {
             rf::fail "values.csv has no row $row"
         }
-        lassign [summary [dict get $values $row] $row] least typ greatest unit
-        foreach cell [list $parameter $condition $least $typ $greatest $limit $unit] prefix {"   * - " "     - " "     - " "     - " "     - " "     - " "     - "} {
+        lassign [summary [dict get $values $row] $row $limit] least typ greatest unit worst misses
+        set state [status $misses $row $pending]
+        foreach cell [list $parameter $condition $least $typ $greatest $limit $unit $worst $state] prefix {"   * - " "     - " "     - " "     - " "     - " "     - " "     - " "     - " "     - "} {
             lappend lines [string trimright "$prefix$cell"]
         }
     }
@@ -121,11 +204,11 @@ proc datasheet::table {values run {rows ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        if {[llength $argv] != 3} {
-            rf::fail "usage: datasheet.tcl values.csv output.rst run_name"
+        if {[llength $argv] != 4} {
+            rf::fail "usage: datasheet.tcl values.csv pending output.rst run_name"
         }
-        lassign $argv input output run
-        set text [datasheet::table [datasheet::read_values $input] $run]
+        lassign $argv input pendingFile output run
+        set text [datasheet::table [datasheet::read_values $input] $run [datasheet::read_pending $pendingFile]]
         set channel [open $output w]
         puts $channel $text
         close $channel
