@@ -74,13 +74,15 @@ signoff: extract
 	done
 
 # outside CI: the powered benches at the corner crossings (the ESD decks are unpowered,
-# so a supply crossing does not reach them), and the headroom table from the
-# schematic, which reads device operating points
+# so a supply crossing does not reach them), and the headroom rows at every 1.62 V
+# grid point from the schematic, which reads device operating points
 crossings: extract
 	signoff sim benches/design.toml sparam noise clamp power system --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/crossings
 
+HEADROOM_CORNERS := tt,ss_cold,ss_passives_low,ff_passives_high,ff_hot_lv
+
 headroom:
-	signoff sim benches/design.toml headroom --schematic --corner $(CORNER) --samples 0 --out build/headroom
+	signoff sim benches/design.toml headroom --schematic --corner $(HEADROOM_CORNERS) --at temp=-40,27,85 --at vdd=1.62 --samples 0 --out build/headroom
 
 # outside CI: the input 1 dB compression point of each range from 2 GHz transients at tt,
 # which the model's defaults carry

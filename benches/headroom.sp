@@ -38,10 +38,28 @@ let margin = abs(@m.xdut.xbuf.xf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb
 echo "follower_hi $&margin" >> headroom.txt
 let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vdsat])
 echo "sink_hi $&margin" >> headroom.txt
-let rl_drop_hi_v = v(vdd) - v(xdut.out)
-let out_hi_v = v(xdut.out) - v(vss)
-echo "rl_drop_hi_v = $&rl_drop_hi_v"
-echo "out_hi_v = $&out_hi_v"
+let out_v = v(xdut.out) - v(vss)
+echo "out_hi $&out_v" >> headroom.txt
+
+* pmos bias copies: vcas, the input replica, the loop and the buffer gate stack
+let margin = abs(@m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+echo "copy_vcas $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbias.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpn.msky130_fd_pr__pfet_01v8[vdsat])
+echo "copy_replica $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbias.xmpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpa.msky130_fd_pr__pfet_01v8[vdsat])
+echo "copy_loop $&margin" >> headroom.txt
+let margin = abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat])
+echo "copy_buffer $&margin" >> headroom.txt
+
+* operating point
+let vcas_v = v(xdut.vcas) - v(vss)
+let drain_v = v(xdut.d) - v(vss)
+let m1_ma = 1e3 * @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+let loop_ua = 1e6 * abs(@m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8[id])
+echo "vcas_hi_v = $&vcas_v"
+echo "drain_hi_v = $&drain_v"
+echo "m1_hi_ma = $&m1_ma"
+echo "loop_ua = $&loop_ua"
 
 * low range
 alter vgain dc = 0
@@ -58,9 +76,7 @@ let margin = abs(@m.xdut.xbuf.xf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb
 echo "follower_lo $&margin" >> headroom.txt
 let margin = abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xs.msky130_fd_pr__nfet_01v8[vdsat])
 echo "sink_lo $&margin" >> headroom.txt
-let rl_drop_lo_v = v(vdd) - v(xdut.out)
-let out_lo_v = v(xdut.out) - v(vss)
-echo "rl_drop_lo_v = $&rl_drop_lo_v"
-echo "out_lo_v = $&out_lo_v"
+let out_v = v(xdut.out) - v(vss)
+echo "out_lo $&out_v" >> headroom.txt
 .endc
 .end

@@ -13,9 +13,10 @@ xrb NBIAS GM VSS sky130_fd_pr__res_high_po w=1 l=8.98
 xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * load
-* two 500 ohm halves, 250 ohm with 0.6 V across at tt
-xrl1 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.53
-xrl2 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.53
+* two 475 ohm halves, 238 ohm with 0.8 V across at tt. with the current rising at 85 C,
+* 250 ohm left the output at 0.67 V at ss, res high, 85 C, 1.62 V
+xrl1 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.1
+xrl2 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.1
 
 * feedback
 * cf1 and cf2 both block dc, so the network and the range switch sit at vss. at the gate dc level
@@ -25,16 +26,17 @@ xcf1 GM FGATE sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 xcf2 F OUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 * 2 kohm, F - 1 near 0.025. at 5 kohm the gate bias rings for over 1 us after a range change.
 xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
-* about 420 ohm. with the drawn core's capacitance at d and g, 500 ohm left the input
-* resistance seen through the line at 37 ohm at 2 GHz and the worst S11 at -8.1 dB; 400 ohm
-* or less costs noise figure at ff and 85 C
-xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=2.45
+* about 410 ohm. with the drawn core's capacitance at d and g, 500 ohm left the input
+* resistance seen through the line at 37 ohm at 2 GHz and the worst S11 at -8.1 dB. with the
+* constant-gm bias the loop gain no longer rises at res high, and 422 ohm read -7.8 dB at ff,
+* res high, 85 C, 1.62 V; 400 ohm costs noise figure at ff, res low, 85 C
+xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=2.35
 * 20 fF across rf lowers the input resistance near 3 GHz at ss and 85 C, where the output
 * pole lifts it; 9 fF left the worst S11 of the drawn core at -7.8 dB there
 xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* about 147 ohm, 108 ohm with rf and the switch; centres the low range over the grid with
-* the constant-gm bias
-xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.3
+* about 150 ohm, 110 ohm with rf and the switch; centres the low range over the grid and
+* mismatch with the constant-gm bias
+xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.35
 
 * input gate resistance
 * the kit's MOS model has no gate resistor and the extraction is capacitance only, so the

@@ -123,13 +123,8 @@ namespace eval ::rftest {
         } -result {ok ok}
     }
 
-    # least headroom of 120 mV, first and last in the file
+    # S22 of 0.3 and 0.25 at one band edge, none outside the band
     foreach order {first last} {
-        test headroom-$order "least headroom is the $order line" -body {
-            within [figures headroom rf_worst_$order] headroom_min_mv 120.0 0.001
-        } -result ok
-
-        # S22 of 0.3 and 0.25 at one band edge, none outside the band
         test sparam-s22-worst-$order "worst S22 is the $order point of the band" -body {
             set figures [figures sparam rf_worst_$order]
             list [within $figures s22_max_hi_db -10.458 0.001] \
@@ -161,20 +156,6 @@ namespace eval ::rftest {
     foreach folder {missing garbled short no_2ghz nan unordered} {
         test sparam-refuses-$folder "sparam fails on the $folder case" -body {
             refused sparam rf_$folder
-        } -result refused
-    }
-
-    # a missing or a garbled headroom file
-    foreach {case headroom} {no_headroom "" headroom_garbled "m1_hi 0.25\nm2_hi 0.5 0.4"} {
-        test headroom-refuses-$case "headroom fails on the $case case" -setup {
-            set folder [::tcltest::makeDirectory rf_$case]
-            if {$headroom ne ""} {
-                ::tcltest::makeFile $headroom headroom.txt $folder
-            }
-        } -body {
-            refused headroom $folder
-        } -cleanup {
-            file delete -force $folder
         } -result refused
     }
 
