@@ -569,3 +569,328 @@ Diode sidewall charge in the transient
    from 2.5 to 20 ps did not carry the run past it, so the powers stop at
    -12 dBm, where the diodes see at most 0.08 V at tt. The compression points
    lie below that, so the figures stand.
+
+Bias and amplifier over the range
+---------------------------------
+
+The grid runs named here are `signoff sim signoff/cavrin.toml sparam noise
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=-40,27,85 --at
+vdd=1.62,1.8,1.98 --samples 0` on the extracted core, with bias, outbuf and
+range_buf as schematics and the VSS package (0.25 nH) in the benches. Grid
+points are written as process, passives, temperature and supply (ff, res low,
+85 C, 1.62 V). Operating points come from the schematic with the sparam
+bench's sources. The perturbation and noise runs are the sparam and noise
+decks of a grid run at one point, run again under ngspice with one change.
+
+Operating point of the kept design
+   At low supply on fast silicon the kept bias let M1's drain follow VDD, and
+   M1 at 0.15 um carries a current that follows its drain through DIBL. The
+   loop gain below is G RL with G = (gm1 + gmp) gm2 / (gm2 + gds1 + gdsp),
+   high range, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - grid point
+        - design
+        - VCAS (V)
+        - M1 drain (V)
+        - M1 Vds - Vdsat (mV)
+        - out (V)
+        - M1 (mA)
+        - G RL
+        - gm1/gds1
+      * - ff, res low, 85 C, 1.62 V
+        - kept
+        - 1.120
+        - 0.323
+        - 203
+        - 1.078
+        - 5.80
+        - 13.1
+        - 6.5
+      * -
+        - now
+        - 1.254
+        - 0.371
+        - 235
+        - 0.841
+        - 8.51
+        - 15.6
+        - 6.7
+      * - ff, res high, 85 C, 1.62 V
+        - kept
+        - 1.220
+        - 0.375
+        - 256
+        - 0.837
+        - 6.31
+        - 18.4
+        - 6.9
+      * -
+        - now
+        - 1.267
+        - 0.399
+        - 277
+        - 0.797
+        - 6.89
+        - 18.6
+        - 7.1
+      * - ss, res high, 85 C, 1.62 V
+        - kept
+        - 1.238
+        - 0.295
+        - 161
+        - 0.626
+        - 7.75
+        - 26.0
+        - 15.4
+      * -
+        - now
+        - 1.373
+        - 0.414
+        - 287
+        - 0.708
+        - 7.15
+        - 24.9
+        - 21.2
+      * - ss, res high, -40 C, 1.98 V
+        - kept
+        - 1.298
+        - 0.343
+        - 249
+        - 1.116
+        - 7.38
+        - 30.5
+        - 18.8
+      * -
+        - now
+        - 1.299
+        - 0.364
+        - 277
+        - 1.301
+        - 6.12
+        - 26.4
+        - 20.0
+      * - tt, 27 C, 1.8 V
+        - kept
+        - 1.208
+        - 0.326
+        - 217
+        - 1.063
+        - 6.99
+        - 22.8
+        - 13.4
+      * -
+        - now
+        - 1.287
+        - 0.385
+        - 277
+        - 1.044
+        - 7.36
+        - 22.7
+        - 14.4
+
+   In the kept design M1's current rose 27 % from 1.62 to 1.98 V at ff, res
+   low, 85 C, and the kept design's output sat at 0.626 V at ss, res high,
+   85 C, 1.62 V, under the 0.7 V budget.
+
+Shares of the low range's spread
+   Each element was moved by 1 % at the two ends of the low range over the
+   grid: an ideal series piece of 1 % of the kit resistor's value for RL, Rf
+   and Rp, an AC-only controlled source of 1 % of gm (or of gds) for M1, Mp,
+   M2 and the follower, 1 % more M3 width for the steering ratio, and a DC
+   source of 1 % of VCAS in series with it. A share is the mean sensitivity
+   at the two ends times the element's own change between them, over the
+   spread. VCAS acts through M1's current, so its part overlaps M1's, and the
+   parts add to more or less than the spread where elements move together.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - element
+        - kept design: ff, res low, 85 C, 1.62 V (-4.12 dB) to ss, res high, -40 C, 1.98 V (2.67 dB), 6.79 dB
+        - now: ff, res low, 85 C, 1.62 V (-2.15 dB) to ss, res high, 27 C, 1.98 V (2.11 dB), 4.26 dB
+      * - M1 gm
+        - 2.41 dB (gm1 70 to 107 mS)
+        - -0.04 dB (93 and 92 mS)
+      * - Mp gm
+        - 0.37 dB
+        - -0.05 dB
+      * - RL
+        - 0.27 dB
+        - 0.27 dB
+      * - Rf
+        - 0.61 dB
+        - 0.62 dB
+      * - Rp
+        - 1.50 dB
+        - 1.38 dB
+      * - steering ratio
+        - 0.14 dB
+        - 0.55 dB
+      * - VCAS
+        - 0.60 dB (1.12 to 1.30 V)
+        - 0.06 dB
+      * - buffer (follower gm)
+        - 0.67 dB
+        - -0.39 dB
+      * - M2 gm
+        - 1.28 dB
+        - -0.45 dB
+      * - M1 gds
+        - 0.68 dB
+        - 1.03 dB
+      * - sum of parts
+        - 8.55 dB
+        - 2.97 dB
+
+   The kept design's spread came mostly from M1's gm, which the bias let rise
+   by 42 % between the ends, and from the poly through Rp and Rf. With the
+   constant-gm bias M1's gm is the same at both ends, and what is left is the
+   poly through Rp, Rf and RL (the matched gain goes as Rf/Rs and cannot be
+   held by gm), the output conductance of M1 on fast silicon (DIBL) and the
+   steering ratio.
+
+Constant-gm bias with replica references
+   bias is now an NMOS loop fed by IBIAS: the input diode (5/0.5 um) carries
+   IBIAS and a fifth of the loop current, four units degenerated by a
+   res_high_po of 1.3 kohm set the loop current, and a PMOS diode of
+   800/1 um returns it. The loop current falls as the poly's sheet rises and
+   rises with temperature, from 86 uA (ff, res high, -40 C) to 135 uA (ss,
+   res low, 85 C) at 1.62 V, 107 uA at tt. Two copies feed three M1 units
+   cascoded at the M2 density (the replica of M1 and M2 whose gate is
+   NBIAS), so M1 runs at the replica's density at any drain voltage, and two
+   more feed VCAS: two M2 units over 1.9 kohm of res_high_po. The drop is the
+   loop current times a resistor of the same kind as the one that sets it, so
+   M1's drain sits at 0.30 to 0.41 V at every 1.62 V grid point, 0.21 V or
+   more above its Vdsat. From 1.62 to 1.98 V at ff, res low, 85 C its drain
+   moves from 0.37 to 0.43 V and its current rises 9 % (27 % before). The buffer's gate stack takes its sink replica's
+   gate from NBIAS, so BBIAS sits at 1.13 to 1.36 V and its PMOS copy
+   stays saturated. The loop gain at zero current is 4 x 0.2, under one, so the
+   loop has no state of its own. With IBIAS at zero the operating point draws
+   at most 0.21 uA from the supply (ff, 85 C, 1.98 V), and the system bench,
+   whose reference rises with the supply, starts at every corner (gains 10.78
+   to 13.67 dB and -1.24 to 1.62 dB, settling within 0.92 us). The lna
+   passives changed with it: Rf 410 ohm, Rp 150 ohm and RL 238 ohm.
+
+Attempts on the three missed rows
+   The first grid run with the VSS package read S11 hi -7.86 dB (ff, res
+   high, 85 C, 1.62 V), the low range -4.12 to 2.67 dB and NF 5.53 dB (both
+   at ff, res low, 85 C, 1.62 V), mu 0.844. Three circuits were run over the
+   grid:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - S11 hi (dB)
+        - low range (dB)
+        - NF (dB)
+        - high range (dB)
+        - mu
+        - other
+      * - degenerated mirror without the loop copy, cascoded M1 replica, VCAS as now
+        - -7.24
+        - -3.12 to 1.33
+        - 5.20
+        - 9.90
+        - 0.761
+        - the loop current rose only 20 % from res high to res low
+      * - full loop (IBIAS as the start-up path), 160/1 um PMOS, Rp 147 ohm
+        - -8.03
+        - -1.66 to 2.36
+        - 4.84
+        - 10.32
+        - 0.698
+        - out 0.642 V, M2 57 mV and the VCAS copy 46 mV at ss, res low, 85 C, 1.62 V; with IBIAS at zero the loop held 4.3 mA in M1 at ff, res low, 85 C, 1.98 V
+      * - a fifth of the loop fed back, 800/1 um PMOS, buffer stack on NBIAS, Rf 410, Rp 150, RL 238 ohm (kept)
+        - -8.06
+        - -2.15 to 2.11
+        - 4.96
+        - 9.77
+        - 0.777
+        - power 22.3 mW at tt; every headroom row met
+
+   Values of one element tried on the way (Rp 132 to 160 ohm, Cx 10 to
+   50 fF, Rf 400 to 422 ohm, the VCAS resistor at 1.4 kohm, PMOS of 160 to
+   800 um, half the loop fed back) moved S11 hi at ff, res high, 85 C, 1.62 V
+   and NF at ff, res low, 85 C, 1.62 V in opposite directions by 0.1 to
+   0.3 dB, and more current at 85 C takes the output below 0.7 V on slow
+   silicon. Two other circuits were dropped after operating-point runs: a
+   loop at L = 0.15 um let M1's current rise from 6.8 to 8.6 mA with the
+   supply at ff, res low, 85 C, and an uncascoded M1 replica fed at 70 % of
+   its diode's density put M1's drain at 0.25 V on slow and 0.44 V on fast
+   silicon, with the VCAS copy at 143 mV at ff, 85 C, 1.62 V.
+
+Noise at the worst point
+   Contributions to the output noise at 2 GHz, ff, res low, 85 C, 1.62 V, from
+   ngspice's integrated noise over 10 MHz on the noise deck of the grid run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - source
+        - kept design (NF 5.53 dB)
+        - now (NF 4.96 dB)
+      * - source resistor
+        - 28.0 %
+        - 31.9 %
+      * - M1
+        - 30.9 %
+        - 28.4 %
+      * - Rf
+        - 9.6 %
+        - 10.1 %
+      * - buffer
+        - 8.9 %
+        - 8.3 %
+      * - Mp
+        - 5.8 %
+        - 5.0 %
+      * - M2
+        - 5.6 %
+        - 4.9 %
+      * - gate resistance
+        - 2.8 %
+        - 3.3 %
+      * - RL
+        - 3.0 %
+        - 2.2 %
+      * - line and bus legs
+        - 2.4 %
+        - 2.7 %
+      * - bias network (RB, Rfb, Rdc, Rbp, bias block)
+        - 2.6 %
+        - 3.0 %
+
+Range switch at zero drain voltage
+   In the high range Msw is off with its drain and source both held at VSS
+   through Rf, Rp and Rfb, so its Vds is a residue of 1e-17 V whose sign
+   follows rounding. The kit's model then takes one of two source and drain
+   assignments, and the two give different capacitance at F and P: S11 hi at
+   ff, res high, 85 C, 1.62 V read -8.03 or -7.77 dB, and 0.67 dB apart at ss,
+   res high, 85 C, 1.98 V, with any 0.1 mV change of the supply or a 1 Gohm
+   resistor from VDD to F or to P deciding which. Every grid point of the
+   kept circuit was run both ways (the sparam deck with 1 Gohm from VDD to F,
+   then to P). The worst of the two is the grid run's figure to within
+   0.011 dB: S11 hi -8.056 dB, S11 lo -8.473 dB, the high range 9.768 dB, the
+   low range -2.162 to 2.106 dB and mu 0.777. Figures are taken at the worse
+   assignment here.
+
+Mismatch at the worst low-range points
+   `signoff sim signoff/cavrin.toml sparam --samples 30` at ff, res low,
+   85 C, 1.62 V read the low range -2.57 to -1.79 dB (the high range 9.45 to
+   10.07 dB), and at ss, res high, 27 C, 1.98 V 1.43 to 2.53 dB, inside
+   -3 to +3 dB.
+
+What stays open
+   The rows over the grid are met with little margin: S11 hi -8.056 dB
+   against -8, NF 4.961 dB against 5. The budgets of -8.5 dB for S11, 4.8 dB
+   for NF, 10 dB for the high range and -2.0 to 2.35 dB for the low range
+   (read -2.15 to 2.11 dB) are missed, and the buffer reads -5.03 dB at tt
+   against its -5 dB budget with its sink at 3.9 mA (4.8 mA before). The
+   least mu fell from 0.844 to 0.777 at ff, res low, -40 C, 1.98 V, where
+   M1 now carries 7.7 mA against 6.0 mA, and from 0.678 to 0.616 there with
+   lvss at 0.5 nH (0.940 to 0.998 at tt), because the bias spends more
+   current at res low.

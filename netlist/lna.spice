@@ -13,7 +13,7 @@ xrb NBIAS GM VSS sky130_fd_pr__res_high_po w=1 l=8.98
 xcnb NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * load
-* two 475 ohm halves, 238 ohm with 0.8 V across at tt. with the current rising at 85 C,
+* two 475 ohm halves, 238 ohm with 0.76 V across at tt. with the current rising at 85 C,
 * 250 ohm left the output at 0.67 V at ss, res high, 85 C, 1.62 V
 xrl1 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.1
 xrl2 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.1
