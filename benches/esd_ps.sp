@@ -9,7 +9,7 @@ vzap zap 0 pwl(0 0 2n 2k)
 chbm zap hbm 100p
 rhbm hbm rfin 1.5k
 
-xdut rfin rfout gain_hi ibias vdd 0 cavrin
+xdut rfin rfout gain_hi ibias vdd 0 0 cavrin
 
 * floating pins
 rvdd vdd 0 1g

@@ -12,6 +12,11 @@ rpackage supply package 0.2
 lpackage package vdd 1n
 rground vss ground 0.05
 lground ground 0 {lvss}
+
+* the buffer's own ground pin VSSO, 0.05 ohm and lvsso
+.param lvsso=0.25n
+rgroundo vsso groundo 0.05
+lgroundo groundo 0 {lvsso}
 ibias 0 ibias 100u
 rbias ibias 0 1meg
 vgain gain 0 {vdd}
@@ -19,7 +24,7 @@ rgain gain gain_hi 1k
 rport1 rfin 0 50
 rport2 rfout 0 50
 
-xdut rfin rfout gain_hi ibias vdd vss cavrin
+xdut rfin rfout gain_hi ibias vdd vss vsso cavrin
 
 * Vds - Vdsat of each device in volts, read from the schematic only (make headroom runs
 * it with --schematic), because an extracted block renumbers its devices

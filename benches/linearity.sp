@@ -13,6 +13,11 @@ lpackage package vdd 1n
 rground vss ground 0.05
 lground ground 0 {lvss}
 
+* the buffer's own ground pin VSSO, 0.05 ohm and lvsso
+.param lvsso=0.25n
+rgroundo vsso groundo 0.05
+lgroundo groundo 0 {lvsso}
+
 * reference current with its finite source impedance
 ibias 0 ibias 100u
 rbias ibias 0 1meg
@@ -26,7 +31,7 @@ vsource emf 0 dc 0 sin(0 1m 2e9)
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout gain_hi ibias vdd vss cavrin
+xdut rfin rfout gain_hi ibias vdd vss vsso cavrin
 
 * Each run starts from the operating point and keeps the 41 cycles after 800 ns. A large
 * tone shifts the gate, cascode and buffer biases, which settle with time constants of

@@ -15,6 +15,11 @@ rpackage supply package 0.2
 lpackage package vdd 1n
 rground vss ground 0.05
 lground ground 0 {lvss}
+
+* the buffer's own ground pin VSSO, 0.05 ohm and lvsso
+.param lvsso=0.25n
+rgroundo vsso groundo 0.05
+lgroundo groundo 0 {lvsso}
 ibias 0 ibias 100u
 rbias ibias 0 1meg
 vgain gain 0 {vdd}
@@ -28,7 +33,7 @@ vsource source 0 dc 0 ac 1
 rsource source rfin 50 temp=-10.15
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout gain_hi ibias vdd vss cavrin
+xdut rfin rfout gain_hi ibias vdd vss vsso cavrin
 
 .control
 set num_threads=1

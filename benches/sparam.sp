@@ -13,6 +13,11 @@ lpackage package vdd 1n
 rground vss ground 0.05
 lground ground 0 {lvss}
 
+* the buffer's own ground pin VSSO, 0.05 ohm and lvsso
+.param lvsso=0.25n
+rgroundo vsso groundo 0.05
+lgroundo groundo 0 {lvsso}
+
 * reference current with its finite source impedance
 ibias 0 ibias 100u
 rbias ibias 0 1meg
@@ -25,7 +30,7 @@ rgain gain gain_hi 1k
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout gain_hi ibias vdd vss cavrin
+xdut rfin rfout gain_hi ibias vdd vss vsso cavrin
 
 .control
 set num_threads=1

@@ -12,6 +12,11 @@ rpackage supply package 0.2
 lpackage package vdd 1n
 rground vss ground 0.05
 lground ground 0 {lvss}
+
+* the buffer's own ground pin VSSO, 0.05 ohm and lvsso
+.param lvsso=0.25n
+rgroundo vsso groundo 0.05
+lgroundo groundo 0 {lvsso}
 * the reference current rises with the supply, so the ramp is also the bias start-up
 ibias 0 ibias pwl(0 0 10u 100u)
 rbias ibias 0 1meg
@@ -27,7 +32,7 @@ bsource emf 0 v = 6.325m * v(envelope) * sin(2 * pi * 2e9 * time)
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout gain_hi ibias vdd vss cavrin
+xdut rfin rfout gain_hi ibias vdd vss vsso cavrin
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt cavrin RFIN RFOUT GAIN_HI IBIAS VDD VSS
+.subckt cavrin RFIN RFOUT GAIN_HI IBIAS VDD VSS VSSO
 
 * protection
 xpad RFIN VSS pad_model
@@ -10,7 +10,7 @@ xcore RFIN core g d out p f gate3 pgate pgrf nbias hi hi_b vcas clampg vddp vssp
 
 * amplifier and buffer
 xlna core g out p f gate3 pgate pgrf nbias vcas VDD VSS lna
-xbuf out RFOUT nbias bbias VDD VSS outbuf
+xbuf out RFOUT nbias bbias VDD VSS VSSO outbuf
 xbias IBIAS nbias vcas bbias VDD VSS bias
 xrng GAIN_HI hi hi_b VDD VSS range_buf
 
