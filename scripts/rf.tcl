@@ -209,18 +209,24 @@ proc rf::band {points low high what} {
     return $inside
 }
 
-# Returns s11_max_RANGE_db, s22_max_RANGE_db, gain_RANGE_db, mu_min_RANGE and S11 at
-# 2 GHz (s11_2ghz_RANGE_db, and its real and imaginary parts) as a dict.
+# Returns s11_max_RANGE_db, s12_max_RANGE_db, s22_max_RANGE_db (0.5 to 3 GHz),
+# gain_RANGE_db, mu_min_RANGE and S11 at 2 GHz (s11_2ghz_RANGE_db, and its real
+# and imaginary parts) as a dict.
 proc rf::sparam_figures {path range} {
     set what [file tail $path]
     set points [read_sparam $path]
 
     set s11_max -Inf
+    set s12_max -Inf
     set s22_max -Inf
     foreach point [band $points 0.5e9 3e9 "$what S11 band"] {
         set s11 [db20 [cabs [lindex $point 1]]]
         if {$s11 > $s11_max} {
             set s11_max $s11
+        }
+        set s12 [db20 [cabs [lindex $point 3]]]
+        if {$s12 > $s12_max} {
+            set s12_max $s12
         }
         set s22 [db20 [cabs [lindex $point 4]]]
         if {$s22 > $s22_max} {
@@ -240,7 +246,8 @@ proc rf::sparam_figures {path range} {
         }
     }
 
-    dict create s11_max_${range}_db $s11_max s22_max_${range}_db $s22_max \
+    dict create s11_max_${range}_db $s11_max s12_max_${range}_db $s12_max \
+        s22_max_${range}_db $s22_max \
         gain_${range}_db $gain mu_min_${range} $mu_min \
         s11_2ghz_${range}_db [db20 [cabs [lindex $centre 1]]] \
         s11_2ghz_${range}_re $s11_re s11_2ghz_${range}_im $s11_im

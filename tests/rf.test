@@ -137,6 +137,21 @@ namespace eval ::rftest {
         } -result {ok ok}
     }
 
+    # S12 of 0.2 and 0.3 at one band edge, 0.5 just outside the band
+    foreach order {first last} {
+        test sparam-s12-worst-$order "worst S12 is the $order point of the band" -body {
+            set figures [figures sparam rf_s12_$order]
+            list [within $figures s12_max_hi_db -13.979 0.001] \
+                [within $figures s12_max_lo_db -10.458 0.001]
+        } -result {ok ok}
+    }
+
+    foreach folder {s12_garbled s12_columns} {
+        test sparam-refuses-$folder "sparam fails on the $folder case" -body {
+            refused sparam rf_$folder
+        } -result refused
+    }
+
     # S11 at 2 GHz: 0.2 at 170 degrees, and 0.1 at 160 degrees
     test sparam-s11-centre {S11 at 2 GHz with its real and imaginary parts} -body {
         set figures [figures sparam rf_worst_first]
