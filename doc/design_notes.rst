@@ -569,3 +569,162 @@ Diode sidewall charge in the transient
    from 2.5 to 20 ps did not carry the run past it, so the powers stop at
    -12 dBm, where the diodes see at most 0.08 V at tt. The compression points
    lie below that, so the figures stand.
+
+Package and stability
+---------------------
+
+Every powered bench feeds VSS through 0.05 ohm and lvss and, since the change
+below, the buffer's own ground pin VSSO through 0.05 ohm and lvsso, both
+0.25 nH by default. Unless a note says otherwise, the figures come from
+`signoff sim signoff/cavrin.toml sparam` on the extracted core with the rest
+of the IP from schematics. The loop analysis used the decks that those runs
+wrote, run again under ngspice in build/ with one element changed.
+
+Ground return through the amplifier's source
+   With RFOUT's load at board ground, the follower's signal current came back
+   through lvss, the amplifier's decoupling and VDD. Before the change the high
+   range read mu 0.844 at 6.1 GHz at ff, res low, -40 C, 1.98 V with 0.25 nH
+   and 0.678 at 5.7 GHz with 0.5 nH, and mu_hi missed at 6 of the 45 grid
+   points. S12 at 6 GHz rose from -54 dB with lvss at 0 to -18 dB with
+   0.25 nH, so the loop was the common ground lead and not the amplifier's
+   own feedback. Referring either port to the die's VSS instead of board ground
+   brought mu back to 1.11 (limited at 0.1 GHz). Driving RFOUT at ff, res high,
+   -40 C, 1.98 V, the current in lvss was 0.92 times the load current at 2 GHz
+   and 6.6 times at 4 GHz, where lvss resonates with the input network, and the
+   die's VSS moved by 0.83 of the RFOUT voltage. That swing reaches M1 at two
+   nodes: its source is VSS itself, and its gate is held by the source at board
+   ground through the protection, whose shunt diodes, pad and line sections
+   return to VSS. At 4 GHz the gate-source voltage was 0.25 of the RFOUT
+   voltage.
+
+On-die decoupling at the buffer
+   20 pF from VDD to VSS beside the follower left mu at 0.845. The load current
+   still has to return through a ground bond, and decoupling only shortens the
+   path on the die.
+
+Gate stopper alone
+   A larger gate resistor makes the follower's output impedance rise above the
+   band and rolls the buffer off there. With 0.25 nH, 100 ohm gave mu 1.063 and
+   200 ohm held the 0.1 GHz limit. With 0.5 nH a second minimum appeared near
+   3.6 GHz, inside the reach of the amplifier's gain: 200 ohm read 1.000 there,
+   and 300 ohm read 0.951 at ff, res high, -40 C, 1.98 V over the grid while
+   costing 1.1 dB of S21 at 2 GHz. 400 ohm held 0.5 nH at 2 dB of gain.
+
+Undamped decoupling to VSSO
+   A separate ground pin VSSO for the sink, with 20 pF from VDD to VSSO, halves
+   the current in lvss when both bonds are equal, because the die's VDD is held
+   to both grounds. With 0.25 nH the capacitor resonated with the VSSO bond near
+   2.25 GHz, and at ff, res high, -40 C, 1.98 V S11 at 2 GHz moved from -37.6 to
+   -9.2 dB. Feeding the follower's drain from VDD through 20 to 60 ohm, with the
+   decoupling to VSSO only, cut S12 at 2 GHz to -47 dB but read mu 0.51 to 0.56
+   at 6 GHz with 0.5 nH, because the drain then rides on VSSO and the
+   follower's gate-drain capacitance carries that swing into the amplifier's
+   output.
+
+Kept design
+   The sink's source and its gate capacitors are on VSSO, 40 pF in series with
+   2 ohm runs from VDD to VSSO, and the gate stopper is 100 ohm. The damping
+   resistor is near the characteristic impedance of the capacitor with the
+   VSSO bond, whose resonance falls from 2.5 to 1.1 GHz as the bond goes from
+   0.1 to 0.5 nH. The MIM bottom plates of the buffer (14 aF/um2 to
+   substrate) are now in outbuf, as in lna. Over the grid the high and low
+   ranges read mu 1.110 and 1.111 (ff, res low, -40 C, 1.98 V, at 0.1 GHz) in
+   the default package, and 1.033 (ff, res high, -40 C, 1.98 V, at 3.45 GHz)
+   and 1.111 with 0.5 nH on both ground pins. With lvss and lvsso equal, at
+   -40 C and 1.98 V:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - lvss and lvsso (nH)
+        - tt, mu high / low
+        - ff, res high, mu high / low
+        - ff, res low, mu high / low
+      * - 0
+        - 1.160 / 1.162
+        - 1.155 / 1.158
+        - 1.110 / 1.111
+      * - 0.1
+        - 1.160 / 1.162
+        - 1.155 / 1.158
+        - 1.110 / 1.111
+      * - 0.25
+        - 1.160 / 1.162
+        - 1.155 / 1.158
+        - 1.110 / 1.111
+      * - 0.4
+        - 1.160 / 1.162
+        - 1.117 / 1.158
+        - 1.110 / 1.111
+      * - 0.5
+        - 1.140 / 1.162
+        - 1.033 / 1.158
+        - 1.110 / 1.111
+
+   Every value of 1.16 or less at tt and 1.11 at ff, res low, lies at 0.1 GHz,
+   where the feedback capacitors set mu. Above 1 GHz the least high-range mu
+   with 0.5 nH is 1.140 (3.5 GHz), 1.033 (3.45 GHz) and 1.152 (5.7 GHz) in the
+   three columns.
+
+Unequal bonds
+   The return is shared between the two bonds, so mu depends on both. At
+   -40 C and 1.98 V at tt and both ff corners, mu stayed above 1 for every pair
+   run with both bonds from 0.1 to 0.5 nH (VSS at 0.1, 0.25, 0.4 and 0.5 nH
+   against VSSO from 0.1 to 0.5 nH, 18 pairs), the least being 1.033 with 0.5 nH on
+   both and 1.073 with 0.5 nH on VSS and 0.1 nH on VSSO, both at ff, res high. It missed with VSSO at 0 and
+   0.25 or 0.5 nH on VSS (0.893 and 0.712 at ff, res high), where the
+   decoupling ties the die's VDD to board ground and the amplifier's own loop
+   then crosses lvss, and with 0.5 nH on VSS and 0.75 or 1 nH on VSSO (0.967
+   and 0.928), where most of the return goes back through lvss. The VSSO bond
+   must therefore lie within the same 0.1 to 0.5 nH range as the VSS bonds.
+
+Cost of the cure in the band
+   Against the same grid before the change (extracted core, default package)
+   the worst points moved as follows: high-range S11 from -7.86 to -6.55 dB
+   (ff, res high, 85 C, 1.62 V), low-range S11 from -8.43 to -8.16 dB, high-range
+   S21 from 9.18 to 9.01 dB and low-range S21 from -4.12 to -4.88 dB (ff, res
+   low, 85 C, 1.62 V), and NF from 5.53 to 6.00 dB (same point, noise bench).
+   The NF rises by 0.35 to 0.47 dB at every 85 C point. Of the NF, 0.31 dB is
+   the gate stopper's own noise and 0.17 dB the change of return, measured with
+   each alone at that point. The amplifier was matched with the buffer's return
+   in lvss, which acted as feedback from the output; at tt the high-range S11
+   moved from -12.87 to -10.67 dB and the low-range S21 from 0.28 to -0.32 dB.
+   The transient gain of the low range follows (function_lo read -3.02 dB at
+   ff_hot in `signoff run signoff/cavrin.toml --only spec`).
+
+Bond wire in series with RFIN
+   `signoff sim benches/design.toml bond --corner tt --at lbond=0,0.5n,1n`
+   runs the sparam bench with an inductor between port 1 and RFIN
+   (benches/bond.sp). At tt, extracted core:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bond (nH)
+        - worst S11, 0.5 to 3 GHz, high / low (dB)
+        - S11 at 2 GHz, high / low (dB)
+      * - 0
+        - -10.67 / -10.85
+        - -20.72 / -17.75
+      * - 0.5
+        - -8.60 / -8.83
+        - -23.73 / -15.24
+      * - 1
+        - -6.95 / -7.16
+        - -20.53 / -12.87
+
+Model bench with the package
+   The chain deck and the amplifier deck now have the package on VDD, VSS and
+   VSSO as the sparam bench has, with the bias current from board ground. With
+   the protection's Thevenin equivalent referred to board ground the model read
+   the high range 0.61 dB under the transistors at tt, and referred to the die's
+   VSS 0.60 dB over, because the protection carries VSS's swing to the input
+   with its own transfer. The amplifier deck now feeds its input through two
+   branches computed from the protection's output impedance zp and transfer hp,
+   zp/hp in series from a source at board ground and zp/(1 - hp) to VSS, which
+   give both, and reads its voltages against VSS. It also holds a copy of the
+   buffer with its input at board ground, for the buffer's decoupling to VSSO
+   and its response to the rails. `signoff sim signoff/cavrin.toml model
+   --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` then read the model
+   within 0.334 dB (high range, ff_cold) and 0.342 dB (low range, ff_hot) of
+   the transistors.

@@ -168,6 +168,20 @@ proc model_bench::branch {z} {
     }
 }
 
+# Series and shunt branches that stand for the protection in front of the
+# amplifier: from a source at board ground through ZP / HP, then ZP / (1 - HP)
+# to VSS, which give the output impedance ZP and the open-circuit transfer HP.
+proc model_bench::feed_branches {zp hp} {
+    set series [rf::cdiv $zp $hp]
+    set shunt [rf::cdiv $zp [rf::csub {1.0 0.0} $hp]]
+    foreach {name z} [list series $series shunt $shunt] {
+        if {[lindex $z 0] <= 0} {
+            rf::fail "the protection's $name branch [lindex $z 0] ohm is not positive"
+        }
+    }
+    list $series $shunt
+}
+
 proc model_bench::branch_params {prefix z} {
     lassign [branch $z] resistance inductance capacitance
     format ".param %s_r=%.9g %s_l=%.9g %s_c=%.9g" $prefix $resistance $prefix $inductance $prefix $capacitance
@@ -209,9 +223,9 @@ proc model_bench::wire_loads {path} {
     return $loads
 }
 
-# the wire-load cards of one block bench; SUFFIX renames its nets, so that a
-# bench with two copies of a block loads each
-proc model_bench::wire_cards {loads block {suffix ""}} {
+# the wire-load cards of one block bench to its GROUND node; SUFFIX renames
+# its nets, so that a bench with two copies of a block loads each
+proc model_bench::wire_cards {loads block ground {suffix ""}} {
     variable wire_blocks
     set cards {}
     foreach load $loads {
@@ -220,7 +234,7 @@ proc model_bench::wire_cards {loads block {suffix ""}} {
             rf::fail "wire load $name on net $net belongs to no block bench"
         }
         if {$block in [dict get $wire_blocks $net]} {
-            lappend cards "$name$suffix $net$suffix 0 $value"
+            lappend cards "$name$suffix $net$suffix $ground $value"
         }
     }
     return $cards
@@ -384,11 +398,12 @@ proc model_bench::main {arguments} {
         "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set ngbehavior=hsa"
     }
     set loads [wire_loads [file join $root netlist cavrin.spice]]
-    write_file [file join $folder wires_protection.inc] [wire_cards $loads protection]
-    write_file [file join $folder wires_lna.inc] [wire_cards $loads lna]
-    write_file [file join $folder wires_buffer.inc] [wire_cards $loads buffer]
+    # the amplifier deck has the package, so its VSS is a node of its own
+    write_file [file join $folder wires_protection.inc] [wire_cards $loads protection 0]
+    write_file [file join $folder wires_lna.inc] [wire_cards $loads lna vss]
+    write_file [file join $folder wires_buffer.inc] [wire_cards $loads buffer 0]
     write_file [file join $folder wires_buffer_noise.inc] \
-        [concat [wire_cards $loads buffer _hi] [wire_cards $loads buffer _lo]]
+        [concat [wire_cards $loads buffer 0 _hi] [wire_cards $loads buffer 0 _lo]]
 
     # blocks alone, each fed and loaded as in the whole IP
     foreach old [glob -nocomplain -directory $folder *.txt] {
@@ -403,12 +418,18 @@ proc model_bench::main {arguments} {
     if {[lindex $source 0] <= 0} {
         rf::fail "the protection's output resistance [lindex $source 0] ohm is not positive"
     }
+    lassign [feed_branches $source [dict get $protection hp]] series shunt
     write_file [file join $folder terminations_lna.inc] [list \
-        [branch_params source $source] [branch_params load [dict get $buffer zin]]]
+        [branch_params source $series] [branch_params shunt $shunt] \
+        [branch_params load [dict get $buffer zin]]]
     run_deck $folder lna
+
+    # The deck's source sees the input through the transfer hp, so its noise
+    # is read against the output resistance over |hp| squared.
+    set referred [expr {[lindex $source 0] / [rf::cabs [dict get $protection hp]] ** 2}]
     set amplifiers [dict create]
     foreach range {hi lo} {
-        dict set amplifiers $range [amplifier $folder $range [lindex $source 0]]
+        dict set amplifiers $range [amplifier $folder $range $referred]
     }
 
     set params {}

@@ -154,6 +154,28 @@ test model-branch-capacitive {a negative reactance becomes a capacitor} -body {
     list $resistance $inductance [modeltest::near $capacitance 1e-12 1e-15]
 } -result {45.0 0.0 1}
 
+test model-feed-known {a 50 ohm source behind a 6 dB divider is two 100 ohm branches} -body {
+    lassign [model_bench::feed_branches {50.0 0.0} {0.5 0.0}] series shunt
+    list [modeltest::near_complex $series {100.0 0.0} 1e-9] [modeltest::near_complex $shunt {100.0 0.0} 1e-9]
+} -result {1 1}
+
+test model-feed-recombined {the branches give back the output impedance and the transfer} -body {
+    set zp {40.0 30.0}
+    set hp {0.6 -0.5}
+    lassign [model_bench::feed_branches $zp $hp] series shunt
+    set sum [rf::cadd $series $shunt]
+    list [modeltest::near_complex [rf::cdiv [rf::cmul $series $shunt] $sum] $zp 1e-9] \
+        [modeltest::near_complex [rf::cdiv $shunt $sum] $hp 1e-9]
+} -result {1 1}
+
+test model-feed-gain {a transfer above one needs a negative shunt and fails} -body {
+    model_bench::feed_branches {50.0 0.0} {1.2 0.0}
+} -returnCodes error -match glob -result {*shunt branch*not positive*}
+
+test model-feed-inverted {an inverting transfer needs a negative series branch and fails} -body {
+    model_bench::feed_branches {50.0 0.0} {-0.5 0.0}
+} -returnCodes error -match glob -result {*series branch*not positive*}
+
 test model-parameters {every parameter is written once, in the harness's layout} -body {
     set protection [dict create z11 {150.5 0.0} z21 {141.9 -1.5} z22 {150.5 0.0} f 1.995]
     set buffer [dict create zin {20.0 -450.0} zout {15.7 2.0} av {0.8 -0.05} ydd {0.014 0.0}]
@@ -206,12 +228,12 @@ test model-error-both-orders {the gain error is a magnitude whichever side the m
 
 test model-wires-split {the wire loads of the IP go to the benches that hold their nets} -body {
     set loads [model_bench::wire_loads [file join $::modeltest::root netlist cavrin.spice]]
-    list [model_bench::wire_cards $loads protection] [llength [model_bench::wire_cards $loads lna]] \
-        [model_bench::wire_cards $loads buffer _hi]
-} -result {{{cwpad rfin 0 8f} {cwcore core 0 25f}} 5 {{cwnbias_hi nbias_hi 0 10f} {cwbbias_hi bbias_hi 0 8f} {cwrfout_hi rfout_hi 0 10f}}}
+    list [model_bench::wire_cards $loads protection 0] [lindex [model_bench::wire_cards $loads lna vss] 0] \
+        [llength [model_bench::wire_cards $loads lna vss]] [model_bench::wire_cards $loads buffer 0 _hi]
+} -result {{{cwpad rfin 0 8f} {cwcore core 0 25f}} {cwout out vss 15f} 5 {{cwnbias_hi nbias_hi 0 10f} {cwbbias_hi bbias_hi 0 8f} {cwrfout_hi rfout_hi 0 10f}}}
 
 test model-wires-unknown-net {a wire load on a net no bench holds fails} -body {
-    model_bench::wire_cards {{cwgate g 10f}} lna
+    model_bench::wire_cards {{cwgate g 10f}} lna vss
 } -returnCodes error -match glob -result {*belongs to no block bench*}
 
 test model-wires-no-subcircuit {a netlist without subcircuit cavrin fails} -body {

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 ibias vdd ibias 100u
 rbias vdd ibias 1meg
 xbias ibias nbias vcas bbias vdd 0 bias
-xbuf in rfout nbias bbias vdd 0 outbuf
+xbuf in rfout nbias bbias vdd 0 0 outbuf
 
 vsource source 0 dc 0 ac 1
 rsource source in 50

@@ -9,11 +9,11 @@ vsupply vdd 0 {vdd}
 ibias_hi vdd ibias_hi 100u
 rbias_hi vdd ibias_hi 1meg
 xbias_hi ibias_hi nbias_hi vcas_hi bbias_hi vdd 0 bias
-xbuf_hi in_hi rfout_hi nbias_hi bbias_hi vdd 0 outbuf
+xbuf_hi in_hi rfout_hi nbias_hi bbias_hi vdd 0 0 outbuf
 ibias_lo vdd ibias_lo 100u
 rbias_lo vdd ibias_lo 1meg
 xbias_lo ibias_lo nbias_lo vcas_lo bbias_lo vdd 0 bias
-xbuf_lo in_lo rfout_lo nbias_lo bbias_lo vdd 0 outbuf
+xbuf_lo in_lo rfout_lo nbias_lo bbias_lo vdd 0 0 outbuf
 
 * source impedances, their resistance at 290 K
 vsource_hi source_hi 0 dc 0 ac 1
