@@ -588,10 +588,11 @@ Ground return through the amplifier's source
    points. S12 at 6 GHz rose from -54 dB with lvss at 0 to -18 dB with
    0.25 nH, so the loop was the common ground lead and not the amplifier's
    own feedback. Referring either port to the die's VSS instead of board ground
-   brought mu back to 1.11 (limited at 0.1 GHz). Driving RFOUT at ff, res high,
-   -40 C, 1.98 V, the current in lvss was 0.92 times the load current at 2 GHz
-   and 6.6 times at 4 GHz, where lvss resonates with the input network, and the
-   die's VSS moved by 0.83 of the RFOUT voltage. That swing reaches M1 at two
+   brought mu back to 1.11 (limited at 0.1 GHz). With RFOUT driven from its
+   port at ff, res low, -40 C, 1.98 V, lvss carried 0.92, 0.82 and 0.87 of the
+   current into RFOUT at 2, 4 and 6 GHz. At ff, res high, -40 C, 1.98 V the
+   die's VSS moved by 0.14 of the RFOUT voltage at 2 GHz and 0.83 at 4 GHz,
+   where the swing peaked. That swing reaches M1 at two
    nodes: its source is VSS itself, and its gate is held by the source at board
    ground through the protection, whose shunt diodes, pad and line sections
    return to VSS. At 4 GHz the gate-source voltage was 0.25 of the RFOUT
@@ -664,7 +665,9 @@ Kept design
    Every value of 1.16 or less at tt and 1.11 at ff, res low, lies at 0.1 GHz,
    where the feedback capacitors set mu. Above 1 GHz the least high-range mu
    with 0.5 nH is 1.140 (3.5 GHz), 1.033 (3.45 GHz) and 1.152 (5.7 GHz) in the
-   three columns.
+   three columns. The sparam bench now also prints the worst S12 from 0.5 to
+   3 GHz, which reads -29.1 dB (high range) and -29.6 dB (low range) at tt in
+   the default package.
 
 Unequal bonds
    The return is shared between the two bonds, so mu depends on both. At
@@ -688,7 +691,8 @@ Cost of the cure in the band
    the gate stopper's own noise and 0.17 dB the change of return, measured with
    each alone at that point. The amplifier was matched with the buffer's return
    in lvss, which acted as feedback from the output; at tt the high-range S11
-   moved from -12.87 to -10.67 dB and the low-range S21 from 0.28 to -0.32 dB.
+   moved from -12.87 to -10.67 dB, S11 at 2 GHz from -30.1 to -20.7 dB and the
+   low-range S21 from 0.28 to -0.32 dB.
    The transient gain of the low range follows (function_lo read -3.02 dB at
    ff_hot in `signoff run signoff/cavrin.toml --only spec`).
 
@@ -727,4 +731,7 @@ Model bench with the package
    and its response to the rails. `signoff sim signoff/cavrin.toml model
    --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` then read the model
    within 0.334 dB (high range, ff_cold) and 0.342 dB (low range, ff_hot) of
-   the transistors.
+   the transistors. The model's defaults are that run at tt, with the
+   compression points of `make linearity` on the same design (extracted, tt):
+   -16.17 dBm in the high range and -12.73 dBm in the low range, at gains of
+   13.35 and -0.32 dB at -40 dBm.

@@ -52,8 +52,8 @@ module cavrin #(
     parameter real BUF_LO_F = 4.78182,
 
     // compression
-    parameter real P1DB_HI_DBM = -17.277,
-    parameter real P1DB_LO_DBM = -13.016
+    parameter real P1DB_HI_DBM = -16.172,
+    parameter real P1DB_LO_DBM = -12.725
 ) (
     input  logic gain_hi,
     input  real  rfin,
