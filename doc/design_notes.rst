@@ -609,7 +609,8 @@ Gate stopper alone
    200 ohm held the 0.1 GHz limit. With 0.5 nH a second minimum appeared near
    3.6 GHz, inside the reach of the amplifier's gain: 200 ohm read 1.000 there,
    and 300 ohm read 0.951 at ff, res high, -40 C, 1.98 V over the grid while
-   costing 1.1 dB of S21 at 2 GHz. 400 ohm held 0.5 nH at 2 dB of gain.
+   costing 1.1 dB of S21 at 2 GHz. 400 ohm held 0.5 nH at ff, res low, -40 C,
+   1.98 V for 2 dB of gain.
 
 Undamped decoupling to VSSO
    A separate ground pin VSSO for the sink, with 20 pF from VDD to VSSO, halves
@@ -618,9 +619,9 @@ Undamped decoupling to VSSO
    2.25 GHz, and at ff, res high, -40 C, 1.98 V S11 at 2 GHz moved from -37.6 to
    -9.2 dB. Feeding the follower's drain from VDD through 20 to 60 ohm, with the
    decoupling to VSSO only, cut S12 at 2 GHz to -47 dB but read mu 0.51 to 0.56
-   at 6 GHz with 0.5 nH, because the drain then rides on VSSO and the
-   follower's gate-drain capacitance carries that swing into the amplifier's
-   output.
+   at 6 GHz with 0.5 nH. The drain then rides on VSSO, and the follower's
+   gate-drain capacitance most likely carries that swing into the amplifier's
+   output; this was not traced further.
 
 Kept design
    The sink's source and its gate capacitors are on VSSO, 40 pF in series with
@@ -662,8 +663,9 @@ Kept design
         - 1.033 / 1.158
         - 1.110 / 1.111
 
-   Every value of 1.16 or less at tt and 1.11 at ff, res low, lies at 0.1 GHz,
-   where the feedback capacitors set mu. Above 1 GHz the least high-range mu
+   The values of 1.160 at tt, 1.155 at ff, res high and 1.110 at ff, res low
+   lie at 0.1 GHz, where the feedback capacitors set mu, and so does every
+   low-range value. Above 1 GHz the least high-range mu
    with 0.5 nH is 1.140 (3.5 GHz), 1.033 (3.45 GHz) and 1.152 (5.7 GHz) in the
    three columns. The sparam bench now also prints the worst S12 from 0.5 to
    3 GHz, which reads -29.1 dB (high range) and -29.6 dB (low range) at tt in
@@ -673,9 +675,9 @@ Unequal bonds
    The return is shared between the two bonds, so mu depends on both. At
    -40 C and 1.98 V at tt and both ff corners, mu stayed above 1 for every pair
    run with both bonds from 0.1 to 0.5 nH (VSS at 0.1, 0.25, 0.4 and 0.5 nH
-   against VSSO from 0.1 to 0.5 nH, 18 pairs), the least being 1.033 with 0.5 nH on
-   both and 1.073 with 0.5 nH on VSS and 0.1 nH on VSSO, both at ff, res high. It missed with VSSO at 0 and
-   0.25 or 0.5 nH on VSS (0.893 and 0.712 at ff, res high), where the
+   against VSSO from 0.1 to 0.5 nH, 18 pairs), the least being 1.033 with
+   0.5 nH on both and 1.073 with 0.5 nH on VSS and 0.1 nH on VSSO, both at ff,
+   res high. It missed with VSSO at 0 and 0.25 or 0.5 nH on VSS (0.893 and 0.712 at ff, res high), where the
    decoupling ties the die's VDD to board ground and the amplifier's own loop
    then crosses lvss, and with 0.5 nH on VSS and 0.75 or 1 nH on VSSO (0.967
    and 0.928), where most of the return goes back through lvss. The VSSO bond
@@ -687,9 +689,9 @@ Cost of the cure in the band
    (ff, res high, 85 C, 1.62 V), low-range S11 from -8.43 to -8.16 dB, high-range
    S21 from 9.18 to 9.01 dB and low-range S21 from -4.12 to -4.88 dB (ff, res
    low, 85 C, 1.62 V), and NF from 5.53 to 6.00 dB (same point, noise bench).
-   The NF rises by 0.35 to 0.47 dB at every 85 C point. Of the NF, 0.31 dB is
-   the gate stopper's own noise and 0.17 dB the change of return, measured with
-   each alone at that point. The amplifier was matched with the buffer's return
+   The NF rises by 0.35 to 0.47 dB at every 85 C point. At that point the gate
+   stopper alone raised the NF by 0.31 dB, and the change of return with the
+   bottom plates alone by 0.17 dB. The amplifier was matched with the buffer's return
    in lvss, which acted as feedback from the output; at tt the high-range S11
    moved from -12.87 to -10.67 dB, S11 at 2 GHz from -30.1 to -20.7 dB and the
    low-range S21 from 0.28 to -0.32 dB.
