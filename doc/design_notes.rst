@@ -605,8 +605,8 @@ On-die decoupling at the buffer
 
 Gate stopper alone
    A larger gate resistor makes the follower's output impedance rise above the
-   band and rolls the buffer off there. With 0.25 nH, 100 ohm gave mu 1.063 and
-   200 ohm held the 0.1 GHz limit. With 0.5 nH a second minimum appeared near
+   band and rolls the buffer off there. At ff, res low, -40 C, 1.98 V with
+   0.25 nH, 100 ohm gave mu 1.063 and 200 ohm held the 0.1 GHz limit. With 0.5 nH a second minimum appeared near
    3.6 GHz, inside the reach of the amplifier's gain: 200 ohm read 1.000 there,
    and 300 ohm read 0.951 at ff, res high, -40 C, 1.98 V over the grid while
    costing 1.1 dB of S21 at 2 GHz. 400 ohm held 0.5 nH at ff, res low, -40 C,
