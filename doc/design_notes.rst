@@ -632,8 +632,9 @@ Kept design
    substrate) are now in outbuf, as in lna. Over the grid the high and low
    ranges read mu 1.110 and 1.111 (ff, res low, -40 C, 1.98 V, at 0.1 GHz) in
    the default package, and 1.033 (ff, res high, -40 C, 1.98 V, at 3.45 GHz)
-   and 1.111 with 0.5 nH on both ground pins. With lvss and lvsso equal, at
-   -40 C and 1.98 V:
+   and 1.111 with 0.5 nH on both ground pins. The whole grid was also run with
+   both bonds at 0, 0.1 and 0.4 nH, where the least mu was 1.110 and 1.111 in
+   the two ranges. With lvss and lvsso equal, at -40 C and 1.98 V:
 
    .. list-table::
       :header-rows: 1
