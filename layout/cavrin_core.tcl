@@ -8,6 +8,9 @@ file mkdir build/gds build/mag
 addpath build/mag
 set cell cavrin_core
 
+# a saved copy in build/mag would be loaded and placed on again
+file delete -force build/mag/$cell.mag
+
 # port rectangles of a child in its own coordinates, in um
 proc child_port {child name} {
     load $child

@@ -102,8 +102,18 @@ set clamp [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 20 l 0.15 nf $clamp_nf guard 1 viagl 90 viagr 90 viagt 90 viagb 90]
 set driver_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
     w 10 l 0.15 nf 160 guard 1 viagl 60 viagr 60 viagt 90 viagb 90]
-set driver_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+set driver_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 5 l 0.15 nf 12 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
+
+# first two driver stages
+set stage1_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
+    w 5 l 0.15 nf 12 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
+set stage1_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    w 5 l 0.15 nf 12 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
+set stage2_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
+    w 5 l 0.15 nf 24 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
+set stage2_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 10 l 0.15 nf 40 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
 
 # trigger resistor: an odd count of segments of about 14 um puts its ends at
 # opposite corners, and Magic extracts 0.198 um less than the segment sum for
@@ -121,16 +131,18 @@ set trigger_c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
 
 # the generators' fixed outlines are offset from their drawing and would
 # write a stray boundary into the GDS
-set children [list $clamp $driver_p $driver_n $trigger_r $trigger_c]
+set children [list $clamp $driver_p $driver_n $stage1_p $stage1_n $stage2_p $stage2_n $trigger_r $trigger_c]
 foreach child $children {
     load $child
     property FIXED_BBOX {}
 }
 load $cell
 
-# floorplan: capacitors on the left, the clamp above the VSS rail, the driver
-# pmos under the VDD plate, the driver nmos beside the clamp
-set width 229.5
+# floorplan: capacitors on the left, the clamp above the VSS rail, the last driver
+# stage's pmos under the VDD plate and its nmos beside the clamp, the first two
+# stages in a column at the right end, nmos over a VSS plate and pmos under a VDD plate
+set array_width 229.5
+set width 266.0
 set height 94.0
 set rail 12.0
 set cap_x 35.6
@@ -155,6 +167,16 @@ getcell $trigger_r child 0 0 parent ${r_x}um ${r_y}um
 set scale [cif scale out]
 lassign [lmap value [box values] {expr {round($value * $scale * 1000) / 1000.0}}] \
     r_x0 r_y0 r_x1 r_y1
+
+set column_x 230.0
+set s2_x 243.0
+set s1_x 260.5
+set sn_y 24.0
+set sp_y 62.0
+getcell $stage2_n child 0 0 parent ${s2_x}um ${sn_y}um
+getcell $stage1_n child 0 0 parent ${s1_x}um ${sn_y}um
+getcell $stage2_p child 0 0 parent ${s2_x}um ${sp_y}um
+getcell $stage1_p child 0 0 parent ${s1_x}um ${sp_y}um
 
 # clamp: drains up to the VDD band, sources down to the VSS band. Metal3
 # over each half of the array takes the drains (upper half) and the sources
@@ -223,7 +245,8 @@ set ps_y0 [expr {$p_y + 6.3}]
 set ps_y1 [expr {$p_y + 10.0}]
 strap_strips $p_x $p_y 10 160 0 $ps_y1 $pd_y0
 set p_gate [strap_gates $p_x $p_y 10 160 0.205 0.715 l]
-rect m2 [expr {$p_x - 38.6}] $pd_y0 [expr {$width - 0.2}] $pd_y1
+rect m2 [expr {$p_x - 38.6}] $pd_y0 [expr {$array_width - 0.2}] $pd_y1
+set p_gate_right [strap_gates $p_x $p_y 10 160 0.205 0.715 r]
 tie_ring [expr {$p_x - 38.7}] [expr {$p_x + 38.7}] $ps_y1 $ps_y0 [expr {$p_y + 5.8}]
 foreach layer {m2 m3} {
     rect $layer [expr {$p_x - 38.7}] $ps_y0 [expr {$p_x + 38.7}] $ps_y1
@@ -236,11 +259,11 @@ cuts via3 [expr {$p_x - 38.7}] $ps_y0 [expr {$p_x + 38.7}] $ps_y1
 set gate_x0 [lindex $clamp_gate 0]
 set gate_y0 [expr {$clamp_y - 9.0}]
 set gate_y1 $pd_y1
-rect m3 $gate_x0 $gate_y0 $width $gate_y1
+rect m3 $gate_x0 $gate_y0 $array_width $gate_y1
 foreach yc [list [expr {$clamp_y - 8.0}] $clamp_y [expr {$clamp_y + 8.0}]] {
     stack13 [lindex $clamp_gate 0] [expr {$yc - 0.5}] [lindex $clamp_gate 1] [expr {$yc + 0.5}]
 }
-cuts via2 $gate_x0 $pd_y0 [expr {$width - 0.2}] $pd_y1 0.05
+cuts via2 $gate_x0 $pd_y0 [expr {$array_width - 0.2}] $pd_y1 0.05
 
 # trigger capacitors: top plates joined on the right to a metal4 spine, which
 # drops to a metal3 trunk clear of the bottom plates; bottom plates reach the
@@ -264,12 +287,14 @@ rect m4 [expr {$cap_x - 33.6}] $rail [expr {$cap_x + 33.6}] [expr {$cap_y - 33.9
 rect m4 0 $rail [expr {$cap_x - 34.1}] [expr {$cap_y + 1.12}]
 rect m4 0 [expr {$cap_y + 0.6}] [expr {$cap_x - 33.5}] [expr {$cap_y + 1.12}]
 
-# trigger taps from the driver gates and the resistor
-foreach {gate yc} [list $n_gate $n_y $p_gate $p_y] {
-    rect m2 $trunk_x0 [expr {$yc - 0.3}] [lindex $gate 1] [expr {$yc + 0.3}]
-    cuts via1 [lindex $gate 0] [expr {$yc - 0.3}] [lindex $gate 1] [expr {$yc + 0.3}] 0.05
-    cuts via2 $trunk_x0 [expr {$yc - 0.3}] $spine_x1 [expr {$yc + 0.3}] 0.05
-}
+# last stage gates: a metal2 line from the pmos's left connector down to the
+# nmos's, fed on the pmos's right connector from the column
+set drive_x0 [lindex $n_gate 0]
+set drive_x1 [lindex $n_gate 1]
+rect m2 $drive_x0 [expr {$n_y - 0.3}] $drive_x1 [expr {$p_y + 0.3}]
+cuts via1 $drive_x0 [expr {$n_y - 0.3}] $drive_x1 [expr {$n_y + 0.3}] 0.05
+rect m2 $drive_x0 [expr {$p_y - 0.3}] [lindex $p_gate 1] [expr {$p_y + 0.3}]
+cuts via1 [lindex $p_gate 0] [expr {$p_y - 0.3}] [lindex $p_gate 1] [expr {$p_y + 0.3}] 0.05
 
 # trigger resistor: local interconnect from each end to a contact pad clear
 # of the resistor, because a single segment carries contacts of its own
@@ -297,17 +322,111 @@ foreach layer {via1 via2 via3} {
     cuts $layer $pad_x0 $pad_y0 $pad_x1 $pad_y1 0.05
 }
 
+# first two stages: each nmos takes VSS from a band under it and each pmos VDD
+# from a band over it, both stacked up to the column's metal4 plates; stage 2
+# drains join on a metal3 line and leave on metal2 for the last stage's gates,
+# stage 1 drains join on a metal2 line that feeds the stage 2 gates, and the
+# trigger comes from the trunk on metal3 above the last stage's pmos
+set column_split0 40.0
+set column_split1 40.5
+set band_y0 13.0
+set band_y1 17.2
+set s2n_half [expr {40 * 0.24 + 0.3}]
+set s1_half [expr {12 * 0.24 + 0.3}]
+set s2p_half [expr {24 * 0.24 + 0.3}]
+
+strap_strips $s2_x $sn_y 10 40 1 [expr {$sn_y + 7.5}] $band_y0
+strap_strips $s1_x $sn_y 5 12 1 [expr {$sn_y + 5.0}] $band_y0
+set s2n_gate [strap_gates $s2_x $sn_y 10 40 0.16 0.67 r]
+set s1n_gate [strap_gates $s1_x $sn_y 5 12 0.16 0.67 r]
+tie_ring [expr {$s2_x - $s2n_half - 0.4}] [expr {$s2_x + $s2n_half + 0.4}] $band_y0 $band_y1 [expr {$sn_y - 5.8}]
+tie_ring [expr {$s1_x - $s1_half - 0.4}] [expr {$s1_x + $s1_half + 0.4}] $band_y0 $band_y1 [expr {$sn_y - 3.3}]
+set band_x0 [expr {$s2_x - $s2n_half - 0.4}]
+set band_x1 [expr {$s1_x + $s1_half + 0.4}]
+foreach layer {m2 m3} {
+    rect $layer $band_x0 $band_y0 $band_x1 $band_y1
+}
+cuts via1 [expr {$s2_x - $s2n_half - 0.4}] $band_y0 [expr {$s2_x + $s2n_half + 0.4}] $band_y1
+cuts via1 [expr {$s1_x - $s1_half - 0.4}] $band_y0 [expr {$s1_x + $s1_half + 0.4}] $band_y1
+cuts via2 $band_x0 $band_y0 $band_x1 $band_y1
+cuts via3 $band_x0 $band_y0 $band_x1 $band_y1
+
+set pband_y0 [expr {$sp_y + 3.8}]
+set pband_y1 [expr {$sp_y + 7.5}]
+strap_strips $s2_x $sp_y 5 24 0 $pband_y1 [expr {$sp_y - 5.5}]
+strap_strips $s1_x $sp_y 5 12 0 $pband_y1 [expr {$sp_y - 5.5}]
+set s2p_gate [strap_gates $s2_x $sp_y 5 24 0.205 0.715 r]
+set s1p_gate [strap_gates $s1_x $sp_y 5 12 0.205 0.715 r]
+tie_ring [expr {$s2_x - $s2p_half - 0.4}] [expr {$s2_x + $s2p_half + 0.4}] $pband_y1 $pband_y0 [expr {$sp_y + 3.3}]
+tie_ring [expr {$s1_x - $s1_half - 0.4}] [expr {$s1_x + $s1_half + 0.4}] $pband_y1 $pband_y0 [expr {$sp_y + 3.3}]
+set pband_x0 [expr {$s2_x - $s2p_half - 0.4}]
+foreach layer {m2 m3} {
+    rect $layer $pband_x0 $pband_y0 $band_x1 $pband_y1
+}
+cuts via1 [expr {$s2_x - $s2p_half - 0.4}] $pband_y0 [expr {$s2_x + $s2p_half + 0.4}] $pband_y1
+cuts via1 [expr {$s1_x - $s1_half - 0.4}] $pband_y0 [expr {$s1_x + $s1_half + 0.4}] $pband_y1
+cuts via2 $pband_x0 $pband_y0 $band_x1 $pband_y1
+cuts via3 $pband_x0 $pband_y0 $band_x1 $pband_y1
+
+# stage 2 drains: nmos band, pmos band, the metal3 line between them, and the
+# metal2 line to the last stage's pmos
+set s2n_d0 [expr {$sn_y + 6.3}]
+set s2n_d1 [expr {$sn_y + 7.5}]
+set pd0 [expr {$sp_y - 5.5}]
+set pd1 [expr {$sp_y - 4.0}]
+rect m2 [expr {$s2_x - $s2n_half}] $s2n_d0 [expr {$s2_x + $s2n_half}] $s2n_d1
+rect m2 [expr {$s2_x - $s2p_half}] $pd0 [expr {$s2_x + $s2p_half}] $pd1
+set s2_line0 [expr {$s2_x - 3.0}]
+set s2_line1 [expr {$s2_x - 2.0}]
+rect m3 $s2_line0 $s2n_d0 $s2_line1 $pd1
+cuts via2 $s2_line0 $s2n_d0 $s2_line1 $s2n_d1 0.05
+cuts via2 $s2_line0 $pd0 $s2_line1 $pd1 0.05
+rect m2 [lindex $p_gate_right 0] [expr {$p_y - 0.3}] $s2_line1 [expr {$p_y + 0.3}]
+cuts via1 [lindex $p_gate_right 0] [expr {$p_y - 0.3}] [lindex $p_gate_right 1] [expr {$p_y + 0.3}] 0.05
+cuts via2 $s2_line0 [expr {$p_y - 0.3}] $s2_line1 [expr {$p_y + 0.3}] 0.05
+
+# stage 1 drains and the stage 2 gates on one metal2 line in the gap between
+# the two device columns
+set s1_line0 [expr {$s1_x - $s1_half - 1.9}]
+set s1_line1 [expr {$s1_line0 + 0.6}]
+set s1n_d0 [expr {$sn_y + 3.8}]
+set s1n_d1 [expr {$sn_y + 5.0}]
+rect m2 $s1_line0 $s1n_d0 [expr {$s1_x + $s1_half}] $s1n_d1
+rect m2 $s1_line0 $pd0 [expr {$s1_x + $s1_half}] $pd1
+rect m2 $s1_line0 [expr {$sn_y - 0.3}] $s1_line1 [expr {$sp_y + 0.3}]
+rect m2 [lindex $s2n_gate 0] [expr {$sn_y - 0.3}] $s1_line1 [expr {$sn_y + 0.3}]
+cuts via1 [lindex $s2n_gate 0] [expr {$sn_y - 0.3}] [lindex $s2n_gate 1] [expr {$sn_y + 0.3}] 0.05
+rect m2 [lindex $s2p_gate 0] [expr {$sp_y - 0.3}] $s1_line1 [expr {$sp_y + 0.3}]
+cuts via1 [lindex $s2p_gate 0] [expr {$sp_y - 0.3}] [lindex $s2p_gate 1] [expr {$sp_y + 0.3}] 0.05
+
+# trigger: metal3 from the trunk over the last stage's pmos, down the column's
+# right edge to the stage 1 gates
+set trig_y0 [expr {$sp_y - 3.0}]
+set trig_y1 [expr {$trig_y0 + 0.6}]
+set trig_x1 [expr {$width - 0.3}]
+set trig_x0 [expr {$trig_x1 - 0.6}]
+rect m3 $trunk_x0 $trig_y0 $trig_x1 $trig_y1
+rect m3 $trig_x0 [expr {$sn_y - 0.3}] $trig_x1 [expr {$sp_y + 0.3}]
+foreach {gate yc} [list $s1n_gate $sn_y $s1p_gate $sp_y] {
+    rect m2 [lindex $gate 0] [expr {$yc - 0.3}] $trig_x1 [expr {$yc + 0.3}]
+    cuts via1 [lindex $gate 0] [expr {$yc - 0.3}] [lindex $gate 1] [expr {$yc + 0.3}] 0.05
+    cuts via2 $trig_x0 [expr {$yc - 0.3}] $trig_x1 [expr {$yc + 0.3}] 0.05
+}
+
 # rails: VSS along the bottom edge and VDD along the top edge, each joined to
 # a plate that reaches the middle of the clamp
 set plate_x0 [expr {$spine_x1 + 0.5}]
 rect m4 0 0 $width $rail
 rect m4 $plate_x0 0 $width $split_y0
 rect m4 0 [expr {$height - $rail}] $width $height
-rect m4 $plate_x0 $split_y1 $width $height
+rect m4 $plate_x0 $split_y1 $array_width $height
+rect m4 $column_x $split_y0 $width $column_split0
+rect m4 $column_x $column_split1 $width $height
+rect m4 $array_width $column_split1 $column_x $height
 
 label_port VDD 1 metal4 power 0 [expr {$height - $rail}] $width $height
 label_port VSS 2 metal4 ground 0 0 $width $rail
-label_port GATE 3 metal3 signal [expr {$width - 1.5}] $gate_y0 $width $gate_y1
+label_port GATE 3 metal3 signal [expr {$array_width - 1.5}] $gate_y0 $array_width $gate_y1
 
 select top cell
 puts [format "%s: %.3f x %.3f um" $cell [expr {[box width] * $scale}] [expr {[box height] * $scale}]]

@@ -9,12 +9,23 @@ xctrig3 trig VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xctrig4 trig VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * driver
-* the high-vt pmos keeps the supply-ramp lag and the 85 C leakage far below its threshold,
-* and its width buys back the turn-on speed at ss and -40 C. its 1600 um are written as two
-* instances, because the model bins stop at 1010 um of total width
-xdrvp1 GATE trig VDD VDD sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
-xdrvp2 GATE trig VDD VDD sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
-xdrvn GATE trig VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* three inverters. the rc trigger lags the rail by up to 0.35 V at the end of a 10 us ramp
+* (ff, res and cap high, 85 C, 1.98 V), which left a single 1600 um pmos partly on, so the
+* first stage is small and only its hvt pmos sees that lag. the nmos of stage 1 and of the
+* last stage, which conduct while powered, are low-vt, so that they hold their nodes through
+* the low-supply part of a ramp at ss and -40 C
+* stage 1: 60 um each, about 0.3 pF of load on the 32 pF trigger
+xinv1p stage1 trig VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xinv1n stage1 trig VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* stage 2: the 400 um nmos holds stage2 low at the zap edge against the last stage's gate
+* coupling to the rail
+xinv2p stage2 stage1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xinv2n stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=59.45 pd=411.6 ps=422.18
+* last stage: the former single driver, its 1600 um pmos written as two instances
+* because the model bins stop at 1010 um of total width
+xdrvp1 GATE stage2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xdrvp2 GATE stage2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xdrvn GATE stage2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * clamp
 * 6000 um holds the amplifier gate under its limit in a 2 kV zap at ss and 85 C, where

@@ -35,11 +35,16 @@ proc ::core_netlist::read_file {path} {
     return $text
 }
 
+# Magic writes values of a thousand and more with a k suffix (ad=1.17321k)
 proc ::core_netlist::number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {![regexp {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)(k?)$} $text -> mantissa - - suffix]} {
         fail "$where: garbled number \"$text\""
     }
-    return [expr {double($text)}]
+    set value [expr {double($mantissa)}]
+    if {$suffix eq "k"} {
+        set value [expr {$value * 1e3}]
+    }
+    return $value
 }
 
 # leg totals: lines of a leg name and ohms, each of the four legs exactly once
@@ -190,7 +195,7 @@ proc ::core_netlist::write {magicText totals} {
                     set w [parameter $parameters w $name]
                     set l [parameter $parameters l $name]
                     foreach key {ad as pd ps} {
-                        parameter $parameters $key $name
+                        dict set parameters $key [parameter $parameters $key $name]
                     }
                     # the channel nets in a fixed order, so swapped fingers join their group
                     if {[string compare $drain $source] > 0} {

@@ -64,6 +64,17 @@ namespace eval ::core_netlist::test {
         ::core_netlist::write [edited "w=4 l=0.15" "w=4o l=0.15"] [legs]
     } -returnCodes error -result {X3 w: garbled number "4o"}
 
+    ::tcltest::test core-netlist-thousands {a junction of a thousand um2 and more, written with k, is read} -body {
+        set text [::core_netlist::write [edited "X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.3" \
+            "X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=1.17321k pd=7.27926k"] [legs]]
+        regexp -line {^X3 .*$} $text line
+        set line
+    } -result {X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=1173.21 as=0.7 pd=7279.26 ps=5.3 w=4 l=0.15}
+
+    ::tcltest::test core-netlist-suffix {a suffix other than k fails} -body {
+        ::core_netlist::write [edited "ad=0.7 pd=5.3 as=0.7 ps=5.3 w=4" "ad=1.2meg pd=5.3 as=0.7 ps=5.3 w=4"] [legs]
+    } -returnCodes error -result {X3 ad: garbled number "1.2meg"}
+
     ::tcltest::test core-netlist-diode-units {a diode already in um is refused} -body {
         ::core_netlist::write [edited "perim=1.863e+08 area=5.72e+13" "perim=186.3 area=57.2"] [legs]
     } -returnCodes error -result {X9: perim 0.0001863 um and area 5.72e-11 um2 are no drawn diode in pm units}
