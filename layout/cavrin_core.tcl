@@ -8,8 +8,9 @@ file mkdir build/gds build/mag
 addpath build/mag
 set cell cavrin_core
 
-# a saved copy in build/mag would be loaded and placed on again
-file delete -force build/mag/$cell.mag
+# a saved copy in build/mag would be loaded and placed on again, and a script error
+# must leave no stale GDS
+file delete -force build/mag/$cell.mag build/gds/$cell.gds
 
 # port rectangles of a child in its own coordinates, in um
 proc child_port {child name} {

@@ -82,7 +82,7 @@ proc strap_gates {x y w nf pad ring side} {
 # straps that pass the ring.
 proc tie_ring {x0 x1 y0 y1 y_ring} {
     rect m1 $x0 $y0 $x1 $y1
-    set count [expr {int(($x1 - $x0) / 4.0)}]
+    set count [expr {max(1, int(($x1 - $x0) / 4.0))}]
     set step [expr {($x1 - $x0 - 0.8) / $count}]
     for {set i 0} {$i <= $count} {incr i} {
         set xs [expr {$x0 + $i * $step}]
@@ -91,6 +91,8 @@ proc tie_ring {x0 x1 y0 y1 y_ring} {
 }
 
 file mkdir build/gds build/mag
+# a script error leaves magic running to its end, so no stale GDS may stand in
+file delete -force build/gds/$cell.gds
 drc off
 cellname rename (UNNAMED) $cell
 
@@ -110,8 +112,9 @@ set stage1_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
     w 5 l 0.15 nf 12 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
 set stage1_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 5 l 0.15 nf 12 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
-set stage2_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt \
-    w 5 l 0.15 nf 24 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
+set stage2_p_nf 4
+set stage2_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 5 l 0.15 nf $stage2_p_nf guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
 set stage2_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 10 l 0.15 nf 40 guard 1 viagl 50 viagr 50 viagt 90 viagb 90]
 
@@ -126,12 +129,21 @@ set trigger_r [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
     [list w 0.35 l $segment nx $segments snake [expr {$segments > 1}] guard 0 lmin 0.6]]
 set trigger_r [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     {*}[sky130::sky130_fd_pr__res_high_po_0p35_check $trigger_r]]
+# clamp gate bleeder, folded like the trigger resistor into segments short enough
+# for the gap above the column's nmos row
+set bleed_length 100.0
+set bleed_segments [expr {2 * int($bleed_length / 16.0) + 1}]
+set bleed_segment [expr {($bleed_length + 0.198 * ($bleed_segments - 1)) / $bleed_segments}]
+set bleed_r [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list w 0.35 l $bleed_segment nx $bleed_segments snake 1 guard 0 lmin 0.6]]
+set bleed_r [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    {*}[sky130::sky130_fd_pr__res_high_po_0p35_check $bleed_r]]
 set trigger_c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w 32 l 32 nx 2 ny 2 tconnect 1 bconnect 1]
 
 # the generators' fixed outlines are offset from their drawing and would
 # write a stray boundary into the GDS
-set children [list $clamp $driver_p $driver_n $stage1_p $stage1_n $stage2_p $stage2_n $trigger_r $trigger_c]
+set children [list $clamp $driver_p $driver_n $stage1_p $stage1_n $stage2_p $stage2_n $trigger_r $bleed_r $trigger_c]
 foreach child $children {
     load $child
     property FIXED_BBOX {}
@@ -177,6 +189,11 @@ getcell $stage2_n child 0 0 parent ${s2_x}um ${sn_y}um
 getcell $stage1_n child 0 0 parent ${s1_x}um ${sn_y}um
 getcell $stage2_p child 0 0 parent ${s2_x}um ${sp_y}um
 getcell $stage1_p child 0 0 parent ${s1_x}um ${sp_y}um
+set bleed_x 248.0
+set bleed_y [expr {32.4 + $bleed_segment / 2.0}]
+getcell $bleed_r child 0 0 parent ${bleed_x}um ${bleed_y}um
+lassign [lmap value [box values] {expr {round($value * $scale * 1000) / 1000.0}}] \
+    b_x0 b_y0 b_x1 b_y1
 
 # clamp: drains up to the VDD band, sources down to the VSS band. Metal3
 # over each half of the array takes the drains (upper half) and the sources
@@ -333,7 +350,7 @@ set band_y0 13.0
 set band_y1 17.2
 set s2n_half [expr {40 * 0.24 + 0.3}]
 set s1_half [expr {12 * 0.24 + 0.3}]
-set s2p_half [expr {24 * 0.24 + 0.3}]
+set s2p_half [expr {$stage2_p_nf * 0.24 + 0.3}]
 
 strap_strips $s2_x $sn_y 10 40 1 [expr {$sn_y + 7.5}] $band_y0
 strap_strips $s1_x $sn_y 5 12 1 [expr {$sn_y + 5.0}] $band_y0
@@ -353,9 +370,9 @@ cuts via3 $band_x0 $band_y0 $band_x1 $band_y1
 
 set pband_y0 [expr {$sp_y + 3.8}]
 set pband_y1 [expr {$sp_y + 7.5}]
-strap_strips $s2_x $sp_y 5 24 0 $pband_y1 [expr {$sp_y - 5.5}]
+strap_strips $s2_x $sp_y 5 $stage2_p_nf 0 $pband_y1 [expr {$sp_y - 5.5}]
 strap_strips $s1_x $sp_y 5 12 0 $pband_y1 [expr {$sp_y - 5.5}]
-set s2p_gate [strap_gates $s2_x $sp_y 5 24 0.205 0.715 r]
+set s2p_gate [strap_gates $s2_x $sp_y 5 $stage2_p_nf 0.205 0.715 r]
 set s1p_gate [strap_gates $s1_x $sp_y 5 12 0.205 0.715 r]
 tie_ring [expr {$s2_x - $s2p_half - 0.4}] [expr {$s2_x + $s2p_half + 0.4}] $pband_y1 $pband_y0 [expr {$sp_y + 3.3}]
 tie_ring [expr {$s1_x - $s1_half - 0.4}] [expr {$s1_x + $s1_half + 0.4}] $pband_y1 $pband_y0 [expr {$sp_y + 3.3}]
@@ -375,7 +392,7 @@ set s2n_d1 [expr {$sn_y + 7.5}]
 set pd0 [expr {$sp_y - 5.5}]
 set pd1 [expr {$sp_y - 4.0}]
 rect m2 [expr {$s2_x - $s2n_half}] $s2n_d0 [expr {$s2_x + $s2n_half}] $s2n_d1
-rect m2 [expr {$s2_x - $s2p_half}] $pd0 [expr {$s2_x + $s2p_half}] $pd1
+rect m2 [expr {min($s2_x - $s2p_half, $s2_x - 3.0)}] $pd0 [expr {$s2_x + $s2p_half}] $pd1
 set s2_line0 [expr {$s2_x - 3.0}]
 set s2_line1 [expr {$s2_x - 2.0}]
 rect m3 $s2_line0 $s2n_d0 $s2_line1 $pd1
@@ -412,6 +429,23 @@ foreach {gate yc} [list $s1n_gate $sn_y $s1p_gate $sp_y] {
     cuts via1 [lindex $gate 0] [expr {$yc - 0.3}] [lindex $gate 1] [expr {$yc + 0.3}] 0.05
     cuts via2 $trig_x0 [expr {$yc - 0.3}] $trig_x1 [expr {$yc + 0.3}] 0.05
 }
+
+# bleeder: lower left end stacked down to the VSS plate, upper right end on a
+# metal2 strip from the last stage's drain band
+rect li [expr {$b_x0 - 1.3}] $b_y0 [expr {$b_x0 + 0.35}] [expr {$b_y0 + 0.6}]
+foreach layer {m1 m2 m3} {
+    rect $layer [expr {$b_x0 - 1.3}] $b_y0 [expr {$b_x0 - 0.5}] [expr {$b_y0 + 0.6}]
+}
+cuts mcon [expr {$b_x0 - 1.3}] $b_y0 [expr {$b_x0 - 0.5}] [expr {$b_y0 + 0.6}] 0.06
+foreach layer {via1 via2 via3} {
+    cuts $layer [expr {$b_x0 - 1.3}] $b_y0 [expr {$b_x0 - 0.5}] [expr {$b_y0 + 0.6}] 0.05
+}
+rect li [expr {$b_x1 - 0.35}] [expr {$b_y1 - 0.6}] [expr {$b_x1 + 1.3}] $b_y1
+rect m1 [expr {$b_x1 + 0.5}] [expr {$b_y1 - 0.6}] [expr {$b_x1 + 1.3}] $b_y1
+cuts mcon [expr {$b_x1 + 0.5}] [expr {$b_y1 - 0.6}] [expr {$b_x1 + 1.3}] $b_y1 0.06
+rect m2 [expr {$array_width - 1.0}] $pd_y0 [expr {$b_x1 + 1.3}] $pd_y1
+rect m2 [expr {$b_x1 + 0.5}] $pd_y0 [expr {$b_x1 + 1.3}] $b_y1
+cuts via1 [expr {$b_x1 + 0.5}] [expr {$b_y1 - 0.6}] [expr {$b_x1 + 1.3}] $b_y1 0.05
 
 # rails: VSS along the bottom edge and VDD along the top edge, each joined to
 # a plate that reaches the middle of the clamp

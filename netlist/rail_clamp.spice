@@ -19,13 +19,17 @@ xinv1p stage1 trig VDD VDD sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=12 ad=8.7 
 xinv1n stage1 trig VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * stage 2: the 400 um nmos holds stage2 low at the zap edge against the last stage's gate
 * coupling to the rail
-xinv2p stage2 stage1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xinv2p stage2 stage1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xinv2n stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=59.45 pd=411.6 ps=422.18
 * last stage: the former single driver, its 1600 um pmos written as two instances
 * because the model bins stop at 1010 um of total width
 xdrvp1 GATE stage2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 xdrvp2 GATE stage2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 xdrvn GATE stage2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* about 100 kohm (l as magic extracts the folded resistor) holds the clamp gate near VSS while the supply is too low for the driver
+* to resolve. without it the gate floated up to 0.28 V with the drain overlap and fell back
+* when the driver woke, which drew 10.6 uA at ss, res and cap high, -40 C, 1.98 V
+xrbleed GATE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100.83
 
 * clamp
 * 6000 um holds the amplifier gate under its limit in a 2 kV zap at ss and 85 C, where
