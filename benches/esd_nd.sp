@@ -5,7 +5,8 @@ cavrin esd, 2 kV hbm negative on rfin against vdd, vss floating, unpowered
 .include ../netlist/pad_model.spice
 
 * hbm source: a -2 kV step into the uncharged 100 pF gives the discharge of 100 pF precharged to -2 kV
-vzap zap 0 pwl(0 0 2n -2k)
+* the zap is held at 0 V for 5 ns, so that the start of every node can be read before it
+vzap zap 0 pwl(0 0 5n 0 7n -2k)
 chbm zap hbm 100p
 rhbm hbm rfin 1.5k
 
@@ -24,12 +25,21 @@ ribias ibias 0 1g
 
 .control
 set num_threads=1
+save all
 save vzap#branch rfin vss xdut.core xdut.clampg xdut.vssp xdut.vssc
 + l.xdut.xline.l1#branch l.xdut.xline.l12#branch
 + xdut.g xdut.d xdut.out xdut.p xdut.f xdut.gate3 xdut.pgrf xdut.vcas xdut.hi_b
 + xdut.xbuf.gate xdut.xbuf.source
+* an unpowered chip starts with every node at 0 V. uic with no .ic list gives exactly that;
+* an operating point with the floating rail on 1 gohm is arbitrary once the diode leakage
+* falls under gmin. every node is written at the end of the hold for the start check
+stop when time > 5n
+tran 50p 2.005u 0 2n uic
+set filetype=ascii
+write esd_nd_start.raw
+delete all
 * steps of up to 2 ns once the zap current has decayed, to keep the run near a minute
-tran 50p 2u 0 2n
+resume
 wrdata esd_nd.txt v(xdut.g) v(vss)
 
 * vdd is node 0 here, so vdd against the gate is -v(g)
@@ -44,13 +54,14 @@ meas tran t_peak when izap=near_peak rise=1
 let rail = abs(v(vss))
 meas tran rail_peak_v max rail
 
-* clamp_on_us: total time with the clamp gate above vss by more than half of rail_peak_v
-let above = (v(xdut.clampg) - v(vss)) gt 0.5*rail_peak_v
+* clamp_on_us: total time with the clamp gate above vss by more than half of the rail, which
+* the driver holds until the trigger lets go, while the rail is above 0.3 V
+let above = ((v(xdut.clampg) - v(vss)) gt 0.5*rail) * (rail gt 0.3)
 let ontime = integ(above)
 let clamp_on_us = ontime[length(ontime)-1]*1e6
 
-* clamp_lag_v: vdd minus clamp gate 0.4 ns after the zap edge starts
-meas tran gate_at_edge find v(xdut.clampg) at=0.4n
+* clamp_lag_v: vdd minus clamp gate 0.4 ns after the zap edge starts, at 5.4 ns
+meas tran gate_at_edge find v(xdut.clampg) at=5.4n
 let clamp_lag_v = -gate_at_edge
 
 * oxide_peak_v: largest gate-to-terminal voltage of M1, Mp, M2, M3, Msw and the follower,

@@ -2,17 +2,17 @@
 # start check of the unpowered ESD decks: the largest magnitude over every node
 # voltage at the end of the 5 ns hold, read from ngspice's ascii raw file
 
-namespace eval esd_start {
+namespace eval ::esd_start {
     variable hold 5e-9
     # the hold's end must be a time point of the run, which the zap's pwl corner makes
     variable slack 1e-15
 }
 
-proc esd_start::fail {message} {
+proc ::esd_start::fail {message} {
     return -code error -errorcode {ESD START} $message
 }
 
-proc esd_start::number {field where} {
+proc ::esd_start::number {field where} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
         fail "$where: garbled value '$field'"
     }
@@ -20,7 +20,7 @@ proc esd_start::number {field where} {
 }
 
 # header fields, the variable table and the values of an ascii raw file
-proc esd_start::read_raw {path} {
+proc ::esd_start::read_raw {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -93,7 +93,7 @@ proc esd_start::read_raw {path} {
 }
 
 # largest |v| over the voltage variables at the hold's end, and the node that has it
-proc esd_start::start_max {path} {
+proc ::esd_start::start_max {path} {
     variable hold
     variable slack
     lassign [read_raw $path] names kinds rows
@@ -126,13 +126,13 @@ proc esd_start::start_max {path} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         if {[llength $argv] != 1} {
-            esd_start::fail "usage: esd_start.tcl raw_file (relative to SIGNOFF_DIR when set)"
+            ::esd_start::fail "usage: esd_start.tcl raw_file (relative to SIGNOFF_DIR when set)"
         }
         set path [lindex $argv 0]
         if {[file pathtype $path] ne "absolute" && [info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
             set path [file join $env(SIGNOFF_DIR) $path]
         }
-        lassign [esd_start::start_max $path] largest node
+        lassign [::esd_start::start_max $path] largest node
     } message]} {
         puts stderr "esd_start: $message"
         exit 1

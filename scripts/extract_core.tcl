@@ -26,7 +26,7 @@ load cavrin_core_flat
 select top cell
 erase isosub
 cif ostyle gdsii
-foreach net {PAD CORE VDDP VSSP VDDC VSSC} {
+foreach net {PAD CORE VDDP VSSP VDDC VSSC VDD VSS} {
     select clear
     if {[catch {goto $net}]} {
         puts stderr "no label $net in cavrin_core"

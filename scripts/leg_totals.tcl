@@ -5,9 +5,13 @@
 # geometry of one net each (written by scripts/extract_core.tcl), and the leg resistors'
 # drawn w and l in FOLDER/cavrin_core.magic.spice. A leg is the whole series path of its
 # diode: the line end's vias and contacts onto the diode, the diode's on-resistance, the
-# contacts and vias of its rail net, and the metal4 bus to the clamp. Every cut of a kind
-# on a net is taken as in parallel, and metal1 and local-interconnect straps are left out.
-# Prints one line a leg, "NAME OHMS", after comment lines with the counts.
+# contacts and vias of its rail net, the metal4 bus to the clamp, and the clamp's own rail
+# on that side (FOLDER/net_VDD.cif or net_VSS.cif) from the bus down to the finger array.
+# Every cut of a kind on a net is taken as in parallel, and metal1 and local-interconnect
+# straps are left out. The clamp rail's metal4 is counted in squares along x, from the
+# bus to the near end of the array and a third of the array's length beyond it (a load
+# spread evenly along a line fed at one end), each slice at the height that the rail net's
+# metal4 has there. Prints one line a leg, "NAME OHMS", after comment lines with the counts.
 
 source [file join [file dirname [file normalize [info script]]] core_netlist.tcl]
 
@@ -24,18 +28,26 @@ namespace eval ::leg_totals {
     }
     variable metal4 0.056
 
-    # the kit's ESD diode subcircuits (sky130_fd_pr__diode_pd2nw_05v5_esd and
-    # sky130_fd_pr__diode_pw2nd_05v5_esd) put this in series with the plain diode
-    variable diode 1.1101
+    # diode on-resistance: the kit's ESD diode subcircuits put 1.11 ohm in series with the
+    # plain n-diode and its RF ESD p-diode cells up to 1.2 ohm, none with its geometry, so
+    # both diodes take the larger value
+    variable diode 1.2
+
+    # a diffusion this tall or taller is a clamp finger (the clamp's are 20 um, every other
+    # device's 10 um at most), and the clamp's cuts lie within this margin of the fingers
+    variable finger 15.0
+    variable margin_x 1.0
+    variable margin_y 9.0
+    variable slice 0.5
 
     # leg, rail net, line-end net, diode: pd2nw (anode p+ diffusion on the line end,
     # cathode n-tap on the rail) or pw2nd (cathode n+ diffusion on the line end, anode
     # p-tap on the rail)
     variable legs {
-        vddp VDDP PAD pd2nw
-        vssp VSSP PAD pw2nd
-        vddc VDDC CORE pd2nw
-        vssc VSSC CORE pw2nd
+        vddp VDDP PAD pd2nw VDD
+        vssp VSSP PAD pw2nd VSS
+        vddc VDDC CORE pd2nw VDD
+        vssc VSSC CORE pw2nd VSS
     }
 }
 
@@ -133,6 +145,114 @@ proc ::leg_totals::count {boxes cutLayer first second {within {}}} {
     return $total
 }
 
+# boxes of a layer whose centres lie in a region
+proc ::leg_totals::within {boxes cutLayer region} {
+    set total 0
+    foreach rect [layer $boxes $cutLayer] {
+        lassign $rect x0 y0 x1 y1
+        if {[inside [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] $region]} {
+            incr total
+        }
+    }
+    return $total
+}
+
+# metal4 height of a net at x, summed over its boxes there
+proc ::leg_totals::height {boxes x} {
+    set total 0.0
+    foreach rect [layer $boxes MET4] {
+        lassign $rect x0 y0 x1 y1
+        if {$x >= $x0 && $x <= $x1} {
+            set total [expr {$total + $y1 - $y0}]
+        }
+    }
+    return $total
+}
+
+# squares of a net's metal4 along x from a to b
+proc ::leg_totals::squares {boxes a b net} {
+    variable slice
+    set total 0.0
+    set steps [expr {int(ceil(abs($b - $a) / $slice))}]
+    for {set k 0} {$k < $steps} {incr k} {
+        set x [expr {min($a, $b) + ($k + 0.5) * abs($b - $a) / $steps}]
+        set h [height $boxes $x]
+        if {$h <= 0} {
+            fail "no metal4 on $net at x = [format %.2f $x] um"
+        }
+        set total [expr {$total + abs($b - $a) / $steps / $h}]
+    }
+    return $total
+}
+
+# the clamp's rail on one side: {parts counts}. The bus lands where the pair net's
+# metal4 comes nearest the finger array.
+proc ::leg_totals::clamp_rail {rail pair net} {
+    variable cut
+    variable metal4
+    variable finger
+    variable margin_x
+    variable margin_y
+    set fingers {}
+    foreach rect [layer $rail DIFF] {
+        lassign $rect x0 y0 x1 y1
+        if {$y1 - $y0 >= $finger && [inside [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] [layer $rail NSDM]]} {
+            lappend fingers $rect
+        }
+    }
+    if {![llength $fingers]} {
+        fail "no clamp finger on $net"
+    }
+    lassign [lindex [bounds $fingers 0.0] 0] ax0 ay0 ax1 ay1
+    set region [list [list [expr {$ax0 - $margin_x}] [expr {$ay0 - $margin_y}] [expr {$ax1 + $margin_x}] [expr {$ay1 + $margin_y}]]]
+
+    set parts [dict create]
+    set counts {}
+    set licon [count $rail CONT DIFF NSDM $region]
+    set mcon [count $rail MCON DIFF NSDM $region]
+    dict set parts clamp_licon [term "$net licon on the clamp" $licon [dict get $cut licon_n]]
+    dict set parts clamp_mcon [term "$net mcon on the clamp" $mcon [dict get $cut mcon]]
+    lappend counts $licon $mcon
+    foreach via {via1 via2 via3} layer {VIA1 VIA2 VIA3} {
+        set number [within $rail $layer $region]
+        lappend counts $number
+        dict set parts clamp_$via [term "$layer on $net over the clamp" $number [dict get $cut $via]]
+    }
+
+    set landing ""
+    set best ""
+    foreach rect [layer $pair MET4] {
+        lassign $rect x0 y0 x1 y1
+        set dx [expr {max(0.0, $ax0 - $x1, $x0 - $ax1)}]
+        set dy [expr {max(0.0, $ay0 - $y1, $y0 - $ay1)}]
+        set distance [expr {hypot($dx, $dy)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set landing $rect
+        }
+    }
+    if {$landing eq ""} {
+        fail "no metal4 on the bus side of the $net rail"
+    }
+    lassign $landing x0 y0 x1 y1
+    if {$x1 < $ax0} {
+        set from $x1
+        set near $ax0
+        set far [expr {$ax0 + ($ax1 - $ax0) / 3.0}]
+    } elseif {$x0 > $ax1} {
+        set from $x0
+        set near $ax1
+        set far [expr {$ax1 - ($ax1 - $ax0) / 3.0}]
+    } else {
+        set from [expr {($x0 + $x1) / 2.0}]
+        set near $from
+        set far [expr {$from + ($ax0 + $ax1 - 2.0 * $from) / 3.0}]
+    }
+    set run [expr {[squares $rail $from $near $net] + [squares $rail $near $far $net]}]
+    dict set parts clamp_metal4 [expr {$metal4 * $run}]
+    list $parts $counts [format "array x %.1f to %.1f, bus at x %.1f to %.1f, %.2f squares" $ax0 $ax1 $x0 $x1 $run]
+}
+
 proc ::leg_totals::term {what count ohms} {
     if {$count <= 0} {
         fail "no $what"
@@ -198,7 +318,11 @@ proc ::leg_totals::totals {folder} {
     set buses [bus_geometry [file join $folder cavrin_core.magic.spice]]
     set totals [dict create]
     set comments {}
-    foreach {leg net line kind} $legs {
+    set clampRails [dict create]
+    foreach side {VDD VSS} {
+        dict set clampRails $side [read_cif [file join $folder net_$side.cif]]
+    }
+    foreach {leg net line kind clampSide} $legs {
         set rail [read_cif [file join $folder net_$net.cif]]
         set end [read_cif [file join $folder net_$line.cif]]
         if {$kind eq "pd2nw"} {
@@ -242,6 +366,8 @@ proc ::leg_totals::totals {folder} {
         lassign [dict get $buses $leg] width length
         dict set parts bus [expr {$metal4 * $length / $width}]
         dict set parts diode $diode
+        lassign [clamp_rail [dict get $clampRails $clampSide] $rail $clampSide] clampParts clampCounts clampNote
+        set parts [dict merge $parts $clampParts]
         set total [tcl::mathop::+ {*}[dict values $parts]]
         dict set totals $leg $total
         set detail {}
@@ -249,6 +375,7 @@ proc ::leg_totals::totals {folder} {
             lappend detail [format "%s %.4f" $name $value]
         }
         lappend comments "# $leg: cuts [join $counts /] (licon and mcon on $line, on $net; via1, via2, via3 on $line and $net), bus w=$width l=$length"
+        lappend comments "# $leg: clamp $clampSide rail cuts [join $clampCounts /] (licon, mcon, via1, via2, via3), $clampNote"
         lappend comments "# $leg: [join $detail {, }]"
     }
     list $totals $comments

@@ -42,16 +42,22 @@ namespace eval ::leg_totals::test {
 
     # counted by hand from tests/cases/legs: for vddp, 840/4 + 23/2 on the p+ stripe,
     # 280/8 + 23/4 on the n-tap, 15/5 + 8/4 + 8/2 and 15/10 + 8/5 + 8/5 of vias,
-    # 0.056 x 10/20 of bus and 1.1101 of diode, 277.0881 ohm; for vssp the p-taps of
-    # the far ring are left out, 840/3 and not 840/13
+    # 0.056 x 10/20 of bus and 1.2 of diode, then the clamp's VDD rail: 280/8 + 23/4 +
+    # 15/4 + 8/2 + 8/2 of cuts on the two 20 um fingers (the short device left out) and
+    # 0.056 x (25/10 + 4.5/50 + 3.667/50) of metal4 from the bus at x 20 to a third
+    # into the array, 329.8271 ohm. vddc lands right of the array, 0.056 x (10/10 +
+    # 9.5/50 + 3.667/50). For vssp the p-taps of the far ring are left out, 840/3 and not
+    # 840/13, and its clamp rail is 280/4 + 23/2 + 15/2 + 8 + 8 and 0.056 x (57/10 +
+    # 4.5/30 + 3.667/30)
     ::tcltest::test legs-known {the four legs of the hand-made case} -body {
         rounded [lindex [::leg_totals::totals $cases] 0]
-    } -result {vddp 277.0881 vssp 467.3328 vddc 277.1721 vssc 467.3328}
+    } -result {vddp 329.8271 vssp 572.7571 vddc 329.8327 vssc 572.5704}
 
     ::tcltest::test legs-command {the command prints the counts and the totals} -body {
         set output [exec [info nameofexecutable] $script $cases]
-        list [regexp -line {^vddp 277\.0881$} $output] [regexp -line {^# vssp: cuts 2/1/3/3/} $output]
-    } -result {1 1}
+        list [regexp -line {^vddp 329\.8271$} $output] [regexp -line {^# vssp: cuts 2/1/3/3/} $output] \
+            [regexp -line {^# vssp: clamp VSS rail cuts 4/2/2/1/1 } $output]
+    } -result {1 1 1}
 
     ::tcltest::test legs-missing-net {a missing net file fails} -setup {
         set folder [edited net_VSSC.cif ""]
@@ -84,6 +90,30 @@ namespace eval ::leg_totals::test {
     } -cleanup {
         file delete -force $folder
     } -returnCodes error -match glob -result {*no metal4 resistor between VSSC and VSS}
+
+    ::tcltest::test legs-missing-clamp-rail {a missing clamp rail file fails} -setup {
+        set folder [edited net_VSS.cif ""]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {cannot read *net_VSS.cif}
+
+    ::tcltest::test legs-no-finger {a clamp rail with no finger of 20 um fails} -setup {
+        set folder [edited net_VDD.cif [string map {"B 2000 40000 100000 20000;" "B 2000 10000 100000 20000;" "B 2000 40000 120000 20000;" "B 2000 10000 120000 20000;"} [text [file join $cases net_VDD.cif]]]]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -result {no clamp finger on VDD}
+
+    ::tcltest::test legs-metal4-gap {a gap in the clamp rail's metal4 fails} -setup {
+        set folder [edited net_VSS.cif [string map {"B 208000 20000 80000 -10000;" "B 200000 20000 76000 -10000;"} [text [file join $cases net_VSS.cif]]]]
+    } -body {
+        ::leg_totals::totals $folder
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {no metal4 on VSS at x = *}
 
     ::tcltest::test legs-exit {a missing folder exits 1} -body {
         catch {exec [info nameofexecutable] $script [file join $cases absent] 2>@1} message options
