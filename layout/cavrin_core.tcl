@@ -133,6 +133,19 @@ rect m5 $strap_x0 [expr {[lindex $lna_vdd 1] + 0.5}] $strap_x1 [expr {$clamp_hei
 rect via4 [expr {$strap_x0 + 0.5}] [expr {[lindex $lna_vdd 1] + 1.0}] [expr {$strap_x1 - 0.5}] [expr {[lindex $lna_vdd 3] - 1.0}]
 rect via4 [expr {$strap_x0 + 0.5}] [expr {[lindex $clamp_vdd 1] + 1.0}] [expr {$strap_x1 - 0.5}] [expr {$clamp_height - 1.0}]
 
+# metal5 shunts over the clamp's rails from each leg's landing to the finger array, which
+# the leg totals count with the rail's metal4: the pad pair's legs land a clamp's width
+# of trigger capacitors away from the array
+set array_left 84.0
+set array_right [expr {$clamp_width - 42.0}]
+set shunt_limit [expr {$strap_x0 - 2.0}]
+foreach {x0 x1 y0 y1} [list $vssp_x0 [expr {min($array_left + 20.0, $shunt_limit)}] 0.0 $rail_top \
+        [expr {$array_right - 20.0}] $vssc_x1 0.0 $rail_top \
+        0.0 [expr {min($array_left + 20.0, $shunt_limit)}] [lindex $clamp_vdd 1] [lindex $clamp_vdd 3]] {
+    rect m5 $x0 [expr {$y0 + 0.5}] $x1 [expr {$y1 - 0.5}]
+    rect via4 [expr {$x0 + 0.5}] [expr {$y0 + 1.0}] [expr {$x1 - 0.5}] [expr {$y1 - 1.0}]
+}
+
 # ports, in the order of the subcircuit
 set pad_label [list [expr {[lindex $pad_io 0] + 20.0}] [lindex $pad_io 1] [expr {[lindex $pad_io 0] + 22.0}] [lindex $pad_io 3]]
 set core_label [list [expr {[lindex $core_io 0] + 10.0}] [lindex $core_io 1] [expr {[lindex $core_io 0] + 12.0}] [lindex $core_io 3]]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT
+# usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT ?LEG_SCALE?
 #
 # Writes the project's own extracted netlist of cavrin_core from Magic's flat one. Each
 # bus leg resistor keeps its drawn w and l and takes its total from the leg file as r=,
@@ -359,16 +359,31 @@ proc ::core_netlist::check_legs {netlistPath legPath} {
     return $problems
 }
 
+# every leg total times a positive factor, for the runs with the path's uncertainty
+proc ::core_netlist::scaled {totals factor} {
+    set value [number $factor "leg scale"]
+    if {$value <= 0} {
+        fail "leg scale $factor is not positive"
+    }
+    dict map {leg ohms} $totals {expr {$ohms * $value}}
+}
+
 proc ::core_netlist::main {arguments} {
-    if {[llength $arguments] != 3} {
-        puts stderr "usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT"
+    if {[llength $arguments] < 3 || [llength $arguments] > 4} {
+        puts stderr "usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT ?LEG_SCALE?"
         return 2
     }
-    lassign $arguments magicPath legPath outputPath
+    lassign $arguments magicPath legPath outputPath factor
     if {[catch {
-        set text [write [read_file $magicPath] [read_legs $legPath]]
+        set header "* written by scripts/core_netlist.tcl from $magicPath and $legPath"
+        set totals [read_legs $legPath]
+        if {$factor ne ""} {
+            set totals [scaled $totals $factor]
+            append header ", every leg at $factor times its total"
+        }
+        set text [write [read_file $magicPath] $totals]
         set channel [open $outputPath w]
-        puts -nonewline $channel "* written by scripts/core_netlist.tcl from $magicPath and $legPath\n$text"
+        puts -nonewline $channel "$header\n$text"
         close $channel
     } message]} {
         puts stderr "core netlist: $message"

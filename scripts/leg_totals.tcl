@@ -11,7 +11,7 @@
 # straps are left out. The clamp rail's metal4 is counted in squares along x, from the
 # bus to the near end of the array and a third of the array's length beyond it (a load
 # spread evenly along a line fed at one end), each slice at the height that the rail net's
-# metal4 has there. Prints one line a leg, "NAME OHMS", after comment lines with the counts.
+# metal4 has there, with its metal5 shunts added at metal4's sheet over metal5's. Prints one line a leg, "NAME OHMS", after comment lines with the counts.
 
 source [file join [file dirname [file normalize [info script]]] core_netlist.tcl]
 
@@ -27,6 +27,7 @@ namespace eval ::leg_totals {
         via3 8.0
     }
     variable metal4 0.056
+    variable metal5 0.036
 
     # diode on-resistance: the kit's ESD diode subcircuits put 1.11 ohm in series with the
     # plain n-diode and its RF ESD p-diode cells up to 1.2 ohm, none with its geometry, so
@@ -157,13 +158,18 @@ proc ::leg_totals::within {boxes cutLayer region} {
     return $total
 }
 
-# metal4 height of a net at x, summed over its boxes there
+# metal4 height of a net at x, summed over its boxes there, metal5 as the metal4 height
+# of the same sheet resistance
 proc ::leg_totals::height {boxes x} {
+    variable metal4
+    variable metal5
     set total 0.0
-    foreach rect [layer $boxes MET4] {
-        lassign $rect x0 y0 x1 y1
-        if {$x >= $x0 && $x <= $x1} {
-            set total [expr {$total + $y1 - $y0}]
+    foreach layerName {MET4 MET5} weight [list 1.0 [expr {$metal4 / $metal5}]] {
+        foreach rect [layer $boxes $layerName] {
+            lassign $rect x0 y0 x1 y1
+            if {$x >= $x0 && $x <= $x1} {
+                set total [expr {$total + $weight * ($y1 - $y0)}]
+            }
         }
     }
     return $total

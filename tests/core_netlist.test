@@ -44,6 +44,34 @@ namespace eval ::core_netlist::test {
         file delete $output
     } -result {0 1 1}
 
+    ::tcltest::test core-netlist-scaled {every leg at 1.5 times its total} -body {
+        set text [::core_netlist::write [text [file join $cases magic.spice]] [::core_netlist::scaled [legs] 1.5]]
+        lmap line [split $text \n] {
+            if {![string match R* $line]} continue
+            lindex $line end
+        }
+    } -result {r=3.75 r=4.05 r=5.1 r=5.7}
+
+    ::tcltest::test core-netlist-scale-command {the command writes the scaled netlist and says so} -setup {
+        set output [::tcltest::makeFile {} core_netlist_scaled.spice]
+    } -body {
+        set code [catch {exec [info nameofexecutable] [file join $here .. scripts core_netlist.tcl] \
+            [file join $cases magic.spice] [file join $cases legs.txt] $output 1.5 2>@1} message]
+        set lines [split [text $output] \n]
+        list $code [string match "*, every leg at 1.5 times its total" [lindex $lines 0]] \
+            [llength [lsearch -all -glob $lines "R* r=3.75"]]
+    } -cleanup {
+        file delete $output
+    } -result {0 1 1}
+
+    ::tcltest::test core-netlist-scale-garbled {a garbled leg scale fails} -body {
+        ::core_netlist::scaled [legs] 1,5
+    } -returnCodes error -result {leg scale: garbled number "1,5"}
+
+    ::tcltest::test core-netlist-scale-negative {a scale that is not positive fails} -body {
+        ::core_netlist::scaled [legs] -1.5
+    } -returnCodes error -result {leg scale -1.5 is not positive}
+
     ::tcltest::test core-netlist-missing-leg {a leg with no resistor fails} -body {
         ::core_netlist::write [edited "R3 VSSC VSS sky130_fd_pr__res_generic_m4 w=20 l=40\n" ""] [legs]
     } -returnCodes error -result {no metal resistor between VSSC and VSS for leg vssc}

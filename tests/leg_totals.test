@@ -47,11 +47,12 @@ namespace eval ::leg_totals::test {
     # 0.056 x (25/10 + 4.5/50 + 3.667/50) of metal4 from the bus at x 20 to a third
     # into the array, 329.8271 ohm. vddc lands right of the array, 0.056 x (10/10 +
     # 9.5/50 + 3.667/50). For vssp the p-taps of the far ring are left out, 840/3 and not
-    # 840/13, and its clamp rail is 280/4 + 23/2 + 15/2 + 8 + 8 and 0.056 x (57/10 +
-    # 4.5/30 + 3.667/30)
+    # 840/13, and its clamp rail is 280/4 + 23/2 + 15/2 + 8 + 8 and 0.056 x (32/25.556 +
+    # 25/10 + 4.5/30 + 3.667/30), where a 10 um metal5 shunt over x -12 to 20 counts as
+    # 10 x 56/36 um of metal4
     ::tcltest::test legs-known {the four legs of the hand-made case} -body {
         rounded [lindex [::leg_totals::totals $cases] 0]
-    } -result {vddp 329.8271 vssp 572.7571 vddc 329.8327 vssc 572.5704}
+    } -result {vddp 329.8271 vssp 572.6480 vddc 329.8327 vssc 572.5704}
 
     ::tcltest::test legs-command {the command prints the counts and the totals} -body {
         set output [exec [info nameofexecutable] $script $cases]
