@@ -569,3 +569,104 @@ Diode sidewall charge in the transient
    from 2.5 to 20 ps did not carry the run past it, so the powers stop at
    -12 dBm, where the diodes see at most 0.08 V at tt. The compression points
    lie below that, so the figures stand.
+
+Clamp and ESD path over the range
+---------------------------------
+
+The runs named here are `signoff sim signoff/cavrin.toml` of single benches on the
+extracted core (build/extract/cavrin_core.spice) unless the schematic is named. The ESD
+figures are from every corner at -40 and 85 C, and the clamp figures from the 45-point
+grid.
+
+Driver on the supply ramp
+   The single 1600 um hvt inverter took the trigger directly, and at ff with res and cap
+   high, 85 C and 1.98 V the trigger's lag of about 0.35 V left it partly on: the grid
+   run drew 247.5 uA during the 10 us ramp against the 10 uA limit. The driver is now
+   three inverters. The first stage (60 um hvt pmos, 60 um low-vt nmos) is the only one
+   that sees the lag, the second (20 um pmos, 400 um nmos) holds its output low against
+   the last stage's gate coupling at the zap edge, and the last stage is the old driver
+   with a low-vt nmos. A bleeder holds the clamp gate (next note). Three other drivers
+   were run on the schematic first. A 4 um first stage with a 0.8 pF MIM from the second
+   stage to VSS and 0.2 pF from the first stage to VDD fired the clamp during the ramp
+   (0.13 to 0.46 A at ff, res and cap high), because at low supply the capacitive
+   division sets those nodes and not the devices. A 3.2 pF MIM on the second stage alone
+   drew 17.2 uA at ss, res and cap high, -40 C, 1.8 V. No MIM and a 20 um first stage kept
+   the ramp at 3.9 uA at ff, res and cap high but let the rail reach 2.12 V in PS at
+   ff_hot and -40 C. The kept driver reads 4.88 uA worst over the extracted grid (ss, res
+   and cap high, -40 C, 1.98 V) and 4.29 uA at ff, res and cap high, 85 C, 1.98 V, with the
+   leakage at 0.033 uA at ff_hot, 85 C, 1.98 V (budget 2.5 uA). Without the 1600 um gate on
+   it the trigger node carries about 10 % less capacitance, about 1.25 us of RC at tt by
+   hand from the extracted capacitance and under 1 us at the shortest RC; that was not
+   simulated alone, and the clamp hold below is the figure that counts.
+
+Clamp gate before the driver resolves
+   Below about 0.8 V of supply at ss and -40 C no driver stage conducts, and the clamp gate
+   followed its drain overlap up to 0.28 V. When the driver woke the gate fell back and its
+   overlap charge came from the supply. With a 120 um hvt second-stage pmos that drew
+   9.5 uA at ss, res and cap high, -40 C, 1.98 V and 11.4 uA at 27 C (extracted); a 120 um
+   regular-vt pmos read 17.9 and 7.6 uA there, and a 20 um one 10.6 and 9.4 uA. A 100 kohm
+   res_high_po bleeder from the clamp gate to VSS (with the 20 um pmos) holds the gate
+   under 0.06 V there and brings the point to 4.8 uA. In a zap the driver carries its
+   15 uA.
+
+Shortest supply ramp
+   The clamp bench was run with shorter ramps at ff, res and cap high, 85 C, 1.98 V, the
+   longest trigger RC with fast devices (the deck of that grid point with the ramp edited,
+   run with ngspice in its run folder, extracted core). A 4 us ramp fires the clamp
+   (235 mA, gate at 0.83 V). From 5 us the clamp gate stays under 0.08 V; the supply
+   current is then the first stage's crowbar and the charging of the core, 63 uA at 5 us,
+   12.2 uA at 7 us, 7.6 uA at 8 us and 4.3 uA at 10 us. The shortest ramp that keeps the
+   clamp off is 5 us, and the 10 uA limit holds from 8 us.
+
+Start of the unpowered decks
+   Both ESD decks start with uic and no .ic, so every node of the extraction starts at 0 V.
+   The zap is held at 0 V for 5 ns, the run pauses there and writes every vector to
+   esd_ps_start.raw or esd_nd_start.raw, and scripts/esd_start.tcl prints start_max_v, the
+   largest node voltage magnitude at 5 ns. Every ESD point reads 0 V. The ND gate at tt,
+   -40 C reads 2.61 V; the kept design's deck, which started from an operating point, had
+   VSS at 0.65 V there and read 2.99 V.
+
+Clamp hold
+   clamp_on_us counted the time with the clamp gate above half of the rail's peak, so the
+   faster peak of the three-stage driver ended it at the rail's first sag (0.03 us on the
+   schematic) although the gate still followed the rail. It now counts the time with the
+   gate above half of the rail itself while the rail is above 0.3 V. At the shortest RC
+   (res and cap low, -40 C) the clamp holds 1.16 us (ND, ff_hot) and 1.36 us (PS, ss_hot).
+   At 85 C, where the RC is longest, the count is shortest (0.99 us in ND at ff_hot and in
+   PS at ss_hot), which points to the rail falling under 0.3 V first; that was not traced
+   further. The rail peaks at 2.11 V at most (PS, ff_hot, -40 C) against the
+   2.5 V budget, and the 0.4 ns gate lag is 0.73 to 0.91 V against the 0.3 V budget, 0.1
+   to 0.15 V more than with the single-stage driver.
+
+Legs counted to the clamp's fingers
+   Each leg now runs on from the bus to the clamp's finger array. scripts/leg_totals.tcl
+   counts the clamp's contacts and vias on that side and the rail's metal4 in squares from
+   the bus to the near end of the array and a third of its length beyond, and every diode
+   takes 1.2 ohm. The legs rose from 2.13, 2.60, 2.85 and 3.32 ohm to 2.43, 3.16, 3.03 and
+   3.64 ohm (vddp, vssp, vddc, vssc). The largest rise, 0.56 ohm on vssp, is mostly the
+   84 um of 12 um rail between the pad pair's VSS leg and the array. ND read 3.33 V at ss, res and cap high, 85 C against
+   the 3.3 V budget. Metal5 shunts over the rails from the pad pair's legs and the core
+   pair's VSS leg to the array, counted at metal4's sheet over metal5's, bring the legs to
+   2.34, 2.95, 3.03 and 3.59 ohm. The gate then peaks at 3.26 V (ND) and 3.08 V (PS), both
+   at ss, res and cap high, 85 C.
+
+Legs at 1.5 times their totals
+   With every leg at 1.5 times its total (the netlist that `tclsh scripts/core_netlist.tcl`
+   writes with a leg scale of 1.5, run in a copy of the configuration whose extracted key
+   names it) ND reads 4.12 V and PS 3.90 V at ss, res and cap high, 85 C, over the 3.6 V
+   limit at every corner at 85 C in both modes, and at most 3.26 V at -40 C. The gate
+   rises about 1.7 V per unit of leg scale there, so the legs would have to fall by about
+   20 % for the limit to hold; the pairs' licon contacts (840 ohm each on p+, 280 ohm on
+   n+) and the diode's 1.2 ohm are most of them. This is open. signoff refuses the
+   leg scale as a parameter of the own extracted netlist (r={3.59*legs} with a row's
+   at = {legs = 1.5}): it asks the deck to use {legs}, and the decks have no use for it.
+
+Layout of the driver
+   The first two stages and the bleeder sit in a column at the clamp's right end, which
+   widens the clamp to 266 um, nmos over a VSS plate and pmos under a VDD plate. The last
+   stage's gates are fed on the pmos's right connector, and the trigger reaches the column
+   on metal3 above the last stage's pmos. The second `make layout` after a floorplan change
+   shorted every net of the core, because cavrin_core.tcl loaded its own saved cell from
+   build/mag and placed the pieces again; it now starts from a clean cell, and both scripts
+   delete their GDS first, because Magic runs a failing script to its end and `make` would
+   take the stale GDS.
