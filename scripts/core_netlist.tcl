@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT
+# usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT ?LEG_SCALE?
 #
 # Writes the project's own extracted netlist of cavrin_core from Magic's flat one. Each
 # bus leg resistor keeps its drawn w and l and takes its total from the leg file as r=,
@@ -35,11 +35,16 @@ proc ::core_netlist::read_file {path} {
     return $text
 }
 
+# Magic writes values of a thousand and more with a k suffix (ad=1.17321k)
 proc ::core_netlist::number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {![regexp {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)(k?)$} $text -> mantissa - - suffix]} {
         fail "$where: garbled number \"$text\""
     }
-    return [expr {double($text)}]
+    set value [expr {double($mantissa)}]
+    if {$suffix eq "k"} {
+        set value [expr {$value * 1e3}]
+    }
+    return $value
 }
 
 # leg totals: lines of a leg name and ohms, each of the four legs exactly once
@@ -190,7 +195,7 @@ proc ::core_netlist::write {magicText totals} {
                     set w [parameter $parameters w $name]
                     set l [parameter $parameters l $name]
                     foreach key {ad as pd ps} {
-                        parameter $parameters $key $name
+                        dict set parameters $key [parameter $parameters $key $name]
                     }
                     # the channel nets in a fixed order, so swapped fingers join their group
                     if {[string compare $drain $source] > 0} {
@@ -354,16 +359,31 @@ proc ::core_netlist::check_legs {netlistPath legPath} {
     return $problems
 }
 
+# every leg total times a positive factor, for the runs with the path's uncertainty
+proc ::core_netlist::scaled {totals factor} {
+    set value [number $factor "leg scale"]
+    if {$value <= 0} {
+        fail "leg scale $factor is not positive"
+    }
+    dict map {leg ohms} $totals {expr {$ohms * $value}}
+}
+
 proc ::core_netlist::main {arguments} {
-    if {[llength $arguments] != 3} {
-        puts stderr "usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT"
+    if {[llength $arguments] < 3 || [llength $arguments] > 4} {
+        puts stderr "usage: core_netlist.tcl MAGIC_NETLIST LEG_TOTALS OUTPUT ?LEG_SCALE?"
         return 2
     }
-    lassign $arguments magicPath legPath outputPath
+    lassign $arguments magicPath legPath outputPath factor
     if {[catch {
-        set text [write [read_file $magicPath] [read_legs $legPath]]
+        set header "* written by scripts/core_netlist.tcl from $magicPath and $legPath"
+        set totals [read_legs $legPath]
+        if {$factor ne ""} {
+            set totals [scaled $totals $factor]
+            append header ", every leg at $factor times its total"
+        }
+        set text [write [read_file $magicPath] $totals]
         set channel [open $outputPath w]
-        puts -nonewline $channel "* written by scripts/core_netlist.tcl from $magicPath and $legPath\n$text"
+        puts -nonewline $channel "$header\n$text"
         close $channel
     } message]} {
         puts stderr "core netlist: $message"

@@ -44,6 +44,34 @@ namespace eval ::core_netlist::test {
         file delete $output
     } -result {0 1 1}
 
+    ::tcltest::test core-netlist-scaled {every leg at 1.5 times its total} -body {
+        set text [::core_netlist::write [text [file join $cases magic.spice]] [::core_netlist::scaled [legs] 1.5]]
+        lmap line [split $text \n] {
+            if {![string match R* $line]} continue
+            lindex $line end
+        }
+    } -result {r=3.75 r=4.05 r=5.1 r=5.7}
+
+    ::tcltest::test core-netlist-scale-command {the command writes the scaled netlist and says so} -setup {
+        set output [::tcltest::makeFile {} core_netlist_scaled.spice]
+    } -body {
+        set code [catch {exec [info nameofexecutable] [file join $here .. scripts core_netlist.tcl] \
+            [file join $cases magic.spice] [file join $cases legs.txt] $output 1.5 2>@1} message]
+        set lines [split [text $output] \n]
+        list $code [string match "*, every leg at 1.5 times its total" [lindex $lines 0]] \
+            [llength [lsearch -all -glob $lines "R* r=3.75"]]
+    } -cleanup {
+        file delete $output
+    } -result {0 1 1}
+
+    ::tcltest::test core-netlist-scale-garbled {a garbled leg scale fails} -body {
+        ::core_netlist::scaled [legs] 1,5
+    } -returnCodes error -result {leg scale: garbled number "1,5"}
+
+    ::tcltest::test core-netlist-scale-negative {a scale that is not positive fails} -body {
+        ::core_netlist::scaled [legs] -1.5
+    } -returnCodes error -result {leg scale -1.5 is not positive}
+
     ::tcltest::test core-netlist-missing-leg {a leg with no resistor fails} -body {
         ::core_netlist::write [edited "R3 VSSC VSS sky130_fd_pr__res_generic_m4 w=20 l=40\n" ""] [legs]
     } -returnCodes error -result {no metal resistor between VSSC and VSS for leg vssc}
@@ -63,6 +91,17 @@ namespace eval ::core_netlist::test {
     ::tcltest::test core-netlist-garbled-width {a garbled width fails} -body {
         ::core_netlist::write [edited "w=4 l=0.15" "w=4o l=0.15"] [legs]
     } -returnCodes error -result {X3 w: garbled number "4o"}
+
+    ::tcltest::test core-netlist-thousands {a junction of a thousand um2 and more, written with k, is read} -body {
+        set text [::core_netlist::write [edited "X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7 pd=5.3" \
+            "X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=1.17321k pd=7.27926k"] [legs]]
+        regexp -line {^X3 .*$} $text line
+        set line
+    } -result {X3 D G VSS VSS sky130_fd_pr__nfet_01v8 ad=1173.21 as=0.7 pd=7279.26 ps=5.3 w=4 l=0.15}
+
+    ::tcltest::test core-netlist-suffix {a suffix other than k fails} -body {
+        ::core_netlist::write [edited "ad=0.7 pd=5.3 as=0.7 ps=5.3 w=4" "ad=1.2meg pd=5.3 as=0.7 ps=5.3 w=4"] [legs]
+    } -returnCodes error -result {X3 ad: garbled number "1.2meg"}
 
     ::tcltest::test core-netlist-diode-units {a diode already in um is refused} -body {
         ::core_netlist::write [edited "perim=1.863e+08 area=5.72e+13" "perim=186.3 area=57.2"] [legs]
