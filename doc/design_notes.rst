@@ -1166,3 +1166,63 @@ Layout of the driver
    build/mag and placed the pieces again; it now starts from a clean cell, and both scripts
    delete their GDS first, because Magic runs a failing script to its end and `make` would
    take the stale GDS.
+
+Floorplan and ESD conductors
+----------------------------
+
+The runs named here are `signoff sim signoff/cavrin.toml` of single benches on the
+extracted core (build/extract/cavrin_core.spice) unless the schematic is named.
+
+Core pair beside the gate end
+   The first floorplan put lna_core under the clamp and the core pair above the clamp's
+   right end, 175 um from g in a straight line and about 250 um of routing across the
+   clamp, with no load for that route in any run. lna_core now sits above the clamp,
+   turned by 180 degrees, with its gate end 4 um from the core pair's left edge. Its VDD
+   rail faces the clamp's VDD rail and joins it across the 6 um gap, and its VSS rail
+   reaches the clamp's VSS rail through a 38.6 um metal5 strap over lna_core's VDD rail
+   and the clamp, which keeps every signal line of lna_core out from under it. The core
+   pair, its tap ring, isosub and both legs are where they were. Cin (100 um square) is
+   to sit above the gap between the core pair and the gate end, and
+   layout/cavrin_core.tcl prints the routes to that site: 10.0 um from the core pair's IO
+   bar and 7.5 um to g. At 3 um of metal3 and 1 um of metal2 and the kit's high-end area
+   and fringe values they are 1.44 and 0.87 fF, and cavrin.spice carries them doubled and
+   rounded up as cwcore (3 fF, 25 fF before) and cwg (2 fF, new).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - node
+        - extracted wiring before (fF)
+        - after (fF)
+      * - PAD
+        - 116.8
+        - 116.8
+      * - CORE
+        - 70.5
+        - 70.5
+      * - d
+        - 291.8
+        - 291.9
+      * - g
+        - 90.2
+        - 88.9
+
+   The sum is over every capacitor of Magic's extraction on the node, couplings
+   included. The old metal5 VDD strap crossed the whole of lna_core and the new one
+   covers only its rails, which is the likely source of the 1.3 fF less at g; that was
+   not traced. `signoff sim signoff/cavrin.toml
+   sparam --corner ff_cold,ff_hot --at temp=85 --at vdd=1.62` read the worst S11 at ff,
+   res and cap high, 85 C, 1.62 V at -6.89 dB (high range) and -8.14 dB (low range)
+   before and -7.03 and -8.32 dB after; at ff_hot there it moved from -9.01 to -9.21 dB
+   (high) and -9.43 to -9.63 dB (low). The high range still misses the -8 dB limit at
+   that point.
+
+Rail metal counted in the leg totals
+   scripts/leg_totals.tcl counted every metal4 and metal5 of the clamp's rail net over a
+   slice as rail, so the old metal5 VDD strap to lna_core (120 um tall) and lna_core's
+   VSS rail under the clamp entered the vddp and vssp runs, and in the new floorplan the
+   metal5 VSS strap entered the vssc run. The rail is now the net's widest metal4 and the
+   metal4 joined to it on the array's side; metal5 counts only over that height. Over
+   the floorplan change and this rule the legs moved from 2.34, 2.95, 3.03 and 3.59 ohm to
+   2.35, 2.97, 3.03 and 3.56 ohm (vddp, vssp, vddc, vssc). The vssc fall is the new strap
+   over the VSS rail band between x 192 and 205 um, where there was no shunt before.

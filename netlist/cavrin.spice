@@ -18,7 +18,11 @@ xrng GAIN_HI hi hi_b VDD VSS range_buf
 * estimated from a floorplan with the core pair beside the Cin array and the
 * buffer beside the lna output; they leave when the blocks are drawn
 cwpad RFIN VSS 8f
-cwcore core VSS 25f
+* routes to the Cin site that layout/cavrin_core.tcl prints: 10 um of 3 um metal3 from the
+* core pair's io bar and 7.5 um of 1 um metal2 to g, 1.44 and 0.87 fF at the kit's high-end
+* area and fringe values, doubled for the neighbours and rounded up
+cwcore core VSS 3f
+cwg g VSS 2f
 cwout out VSS 15f
 cwnbias nbias VSS 10f
 cwvcas vcas VSS 8f

@@ -15,8 +15,8 @@ xlna G D OUT P F GATE3 PGATE PGRF NB HI HI_B VCAS VDD VSS lna_core
 * contacts, vias and bus at the kit's high-end values, the clamp's own rail down to its
 * fingers, and 1.2 ohm of diode on-resistance, which the kit's ESD diode cells put in series
 * with each diode and its plain diode models lack
-rvddp VDDP VDD sky130_fd_pr__res_generic_m4 w=46.01 l=4 r=2.34
-rvssp VSSP VSS sky130_fd_pr__res_generic_m4 w=30 l=80 r=2.95
+rvddp VDDP VDD sky130_fd_pr__res_generic_m4 w=46.01 l=4 r=2.35
+rvssp VSSP VSS sky130_fd_pr__res_generic_m4 w=30 l=80 r=2.97
 rvddc VDDC VDD sky130_fd_pr__res_generic_m4 w=26.81 l=4 r=3.03
-rvssc VSSC VSS sky130_fd_pr__res_generic_m4 w=30 l=80 r=3.59
+rvssc VSSC VSS sky130_fd_pr__res_generic_m4 w=30 l=80 r=3.56
 .ends cavrin_core

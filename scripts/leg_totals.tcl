@@ -158,17 +158,52 @@ proc ::leg_totals::within {boxes cutLayer region} {
     return $total
 }
 
-# metal4 height of a net at x, summed over its boxes there, metal5 as the metal4 height
-# of the same sheet resistance
-proc ::leg_totals::height {boxes x} {
+# metal4 height of the clamp's rail at x: the rail band and the net's metal4 joined to it
+# on the array's side, so that another cell's rail beyond the clamp is left out; metal5
+# counts over that height only, as the metal4 height of the same sheet resistance
+proc ::leg_totals::height {boxes x band} {
     variable metal4
     variable metal5
-    set total 0.0
-    foreach layerName {MET4 MET5} weight [list 1.0 [expr {$metal4 / $metal5}]] {
-        foreach rect [layer $boxes $layerName] {
-            lassign $rect x0 y0 x1 y1
-            if {$x >= $x0 && $x <= $x1} {
-                set total [expr {$total + $weight * ($y1 - $y0)}]
+    lassign $band bottom top side
+    set pieces {}
+    foreach rect [layer $boxes MET4] {
+        lassign $rect x0 y0 x1 y1
+        if {$x < $x0 || $x > $x1} {
+            continue
+        }
+        if {$side > 0} {
+            set y0 [expr {max($y0, $bottom)}]
+        } else {
+            set y1 [expr {min($y1, $top)}]
+        }
+        if {$y1 > $y0} {
+            lappend pieces [list $y0 $y1]
+        }
+    }
+    set low $top
+    set high $bottom
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach piece $pieces {
+            lassign $piece y0 y1
+            if {$y1 >= $low - 1e-6 && $y0 <= $high + 1e-6 && ($y0 < $low || $y1 > $high)} {
+                set low [expr {min($low, $y0)}]
+                set high [expr {max($high, $y1)}]
+                set grown 1
+            }
+        }
+    }
+    if {$high <= $low} {
+        return 0.0
+    }
+    set total [expr {$high - $low}]
+    foreach rect [layer $boxes MET5] {
+        lassign $rect x0 y0 x1 y1
+        if {$x >= $x0 && $x <= $x1} {
+            set overlap [expr {min($y1, $high) - max($y0, $low)}]
+            if {$overlap > 0} {
+                set total [expr {$total + $overlap * $metal4 / $metal5}]
             }
         }
     }
@@ -176,13 +211,13 @@ proc ::leg_totals::height {boxes x} {
 }
 
 # squares of a net's metal4 along x from a to b
-proc ::leg_totals::squares {boxes a b net} {
+proc ::leg_totals::squares {boxes a b net band} {
     variable slice
     set total 0.0
     set steps [expr {int(ceil(abs($b - $a) / $slice))}]
     for {set k 0} {$k < $steps} {incr k} {
         set x [expr {min($a, $b) + ($k + 0.5) * abs($b - $a) / $steps}]
-        set h [height $boxes $x]
+        set h [height $boxes $x $band]
         if {$h <= 0} {
             fail "no metal4 on $net at x = [format %.2f $x] um"
         }
@@ -254,7 +289,20 @@ proc ::leg_totals::clamp_rail {rail pair net} {
         set near $from
         set far [expr {$from + ($ax0 + $ax1 - 2.0 * $from) / 3.0}]
     }
-    set run [expr {[squares $rail $from $near $net] + [squares $rail $near $far $net]}]
+    # the rail band is the net's widest metal4, and the array lies to one side of it
+    set band ""
+    set widest 0.0
+    foreach rect [layer $rail MET4] {
+        lassign $rect left bottom right top
+        if {$right - $left > $widest} {
+            set widest [expr {$right - $left}]
+            set band [list $bottom $top [expr {($ay0 + $ay1) / 2.0 > ($bottom + $top) / 2.0 ? 1 : -1}]]
+        }
+    }
+    if {$band eq ""} {
+        fail "no metal4 rail on $net"
+    }
+    set run [expr {[squares $rail $from $near $net $band] + [squares $rail $near $far $net $band]}]
     dict set parts clamp_metal4 [expr {$metal4 * $run}]
     list $parts $counts [format "array x %.1f to %.1f, bus at x %.1f to %.1f, %.2f squares" $ax0 $ax1 $x0 $x1 $run]
 }

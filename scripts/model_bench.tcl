@@ -10,6 +10,7 @@ namespace eval model_bench {
     variable wire_blocks {
         rfin protection
         core protection
+        g lna
         out lna
         hi lna
         hi_b lna

@@ -60,6 +60,17 @@ namespace eval ::leg_totals::test {
             [regexp -line {^# vssp: clamp VSS rail cuts 4/2/2/1/1 } $output]
     } -result {1 1 1}
 
+    # another cell's metal4 rail joined below the clamp's VSS rail leaves vssc as it was,
+    # and a 40 um metal5 strap at x 20 to 30 counts over the 10 um band only, so vssp
+    # falls by 0.056 x (10/10 - 10/25.556)
+    ::tcltest::test legs-rail-band {metal beyond the rail band is left out} -setup {
+        set folder [edited net_VSS.cif [string map {"L MET5;" "    B 208000 20000 80000 -30000;\nL MET5;\n    B 20000 80000 50000 0;"} [text [file join $cases net_VSS.cif]]]]
+    } -body {
+        rounded [lindex [::leg_totals::totals $folder] 0]
+    } -cleanup {
+        file delete -force $folder
+    } -result {vddp 329.8271 vssp 572.6139 vddc 329.8327 vssc 572.5704}
+
     ::tcltest::test legs-missing-net {a missing net file fails} -setup {
         set folder [edited net_VSSC.cif ""]
     } -body {

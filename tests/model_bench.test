@@ -230,10 +230,10 @@ test model-wires-split {the wire loads of the IP go to the benches that hold the
     set loads [model_bench::wire_loads [file join $::modeltest::root netlist cavrin.spice]]
     list [model_bench::wire_cards $loads protection 0] [lindex [model_bench::wire_cards $loads lna vss] 0] \
         [llength [model_bench::wire_cards $loads lna vss]] [model_bench::wire_cards $loads buffer 0 _hi]
-} -result {{{cwpad rfin 0 8f} {cwcore core 0 25f}} {cwout out vss 15f} 5 {{cwnbias_hi nbias_hi 0 10f} {cwbbias_hi bbias_hi 0 8f} {cwrfout_hi rfout_hi 0 10f}}}
+} -result {{{cwpad rfin 0 8f} {cwcore core 0 3f}} {cwg g vss 2f} 6 {{cwnbias_hi nbias_hi 0 10f} {cwbbias_hi bbias_hi 0 8f} {cwrfout_hi rfout_hi 0 10f}}}
 
 test model-wires-unknown-net {a wire load on a net no bench holds fails} -body {
-    model_bench::wire_cards {{cwgate g 10f}} lna vss
+    model_bench::wire_cards {{cwd d 10f}} lna vss
 } -returnCodes error -match glob -result {*belongs to no block bench*}
 
 test model-wires-no-subcircuit {a netlist without subcircuit cavrin fails} -body {
