@@ -1226,3 +1226,7 @@ Rail metal counted in the leg totals
    the floorplan change and this rule the legs moved from 2.34, 2.95, 3.03 and 3.59 ohm to
    2.35, 2.97, 3.03 and 3.56 ohm (vddp, vssp, vddc, vssc). The vssc fall is the new strap
    over the VSS rail band between x 192 and 205 um, where there was no shunt before.
+
+   `signoff sim signoff/cavrin.toml esd_ps esd_nd --corner ss_cold --at temp=85` on the
+   new floorplan read the gate at 3.09 V (PS) and 3.28 V (ND), against 3.08 and 3.26 V
+   before, with every node at 0 V at the end of the hold.
