@@ -21,9 +21,11 @@ xrl2 VDD OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7.1
 * feedback
 * cf1 and cf2 both block dc, so the network and the range switch sit at vss. at the gate dc level
 * the switch saw only 0.75 V of drive at ss_cold and stayed off.
-* 15 pF each with the bottom plates on fgate and out, because below 10 pF mu drops under 1 near 0.1 GHz
+* 15 and 10 pF with the bottom plates on fgate and out, because below 10 pF mu drops under 1
+* near 0.1 GHz. cf2's bottom plate loads out, where 50 fF costs 0.4 dB of S11 at ff, res high,
+* 85 C, so cf2 is the smaller one
 xcf1 GM FGATE sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
-xcf2 F OUT sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+xcf2 F OUT sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 * 2 kohm, F - 1 near 0.025. at 5 kohm the gate bias rings for over 1 us after a range change.
 xrfb FGATE VSS VSS sky130_fd_pr__res_high_po w=1 l=4.98
 * about 410 ohm. with the drawn core's capacitance at d and g, 500 ohm left the input
@@ -72,7 +74,7 @@ xcdamp DAMP VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * met3 plate to substrate is estimated here at 14 aF/um2 of plate area.
 cbpcin IN VSS 140f
 cbpcf1 FGATE VSS 105f
-cbpcf2 OUT VSS 105f
+cbpcf2 OUT VSS 70f
 cbpcc PGRF VSS 28f
 
 .ends
