@@ -36,9 +36,9 @@ xrf FGATE F VSS sky130_fd_pr__res_high_po w=2.85 l=2.35
 * 20 fF across rf lowers the input resistance near 3 GHz at ss and 85 C, where the output
 * pole lifts it; 9 fF left the worst S11 of the drawn core at -7.8 dB there
 xcx FGATE F sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* about 150 ohm, 110 ohm with rf and the switch; centres the low range over the grid and
-* mismatch with the constant-gm bias
-xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.35
+* about 160 ohm, 115 ohm with rf and the switch; centres the low range over the grid and
+* mismatch. at 150 ohm 7 of 30 mismatch samples read under -3 dB at ff, res low, 85 C, 1.62 V
+xrp FGATE P VSS sky130_fd_pr__res_high_po w=5.73 l=1.55
 
 * input gate resistance
 * the kit's MOS model has no gate resistor and the extraction is capacitance only, so the
