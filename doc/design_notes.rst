@@ -1064,3 +1064,312 @@ Model bench with the package
    compression points of `make linearity` on the same design (extracted, tt):
    -16.17 dBm in the high range and -12.73 dBm in the low range, at gains of
    13.35 and -0.32 dB at -40 dBm.
+
+
+Amplifier and buffer together over the grid
+-------------------------------------------
+
+The figures here come from the grid runs of the spec group, `signoff sim
+signoff/cavrin.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at temp=-40,27,85 --at vdd=1.62,1.8,1.98 --samples 0`, on the extracted core
+with bias, outbuf and range_buf as schematics and 0.25 nH on VSS and VSSO, and
+from the same sparam run with `--at lvss=0.5n --at lvsso=0.5n`. Probe and
+perturbation runs are the decks of one grid point run again under ngspice with
+the run folder's .spiceinit and one change. Grid points are written as process,
+passives, temperature and supply.
+
+Kept changes
+   Two passives of lna changed. The bias, the buffer and the line are as
+   before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - element
+        - before
+        - now
+        - reason
+      * - cf2
+        - 15 pF, 105 fF bottom plate on out
+        - 10 pF, 70 fF
+        - 50 fF on out costs 0.41 dB of S11 hi at ff, res high, 85 C, 1.62 V
+      * - Rp
+        - 150 ohm
+        - 160 ohm
+        - at 150 ohm 7 of 30 mismatch samples read under -3 dB at ff, res low, 85 C, 1.62 V
+
+Figures of the kept design
+   .. list-table::
+      :header-rows: 1
+
+      * - row
+        - limit
+        - before
+        - now
+        - worst grid point
+      * - s11_hi
+        - -8 dB
+        - -6.89 dB, 4 points out
+        - -7.20 dB, 2 points out
+        - ff, res high, 85 C, 1.62 V
+      * - s11_lo
+        - -8 dB
+        - -8.14 dB
+        - -8.08 dB
+        - ff, res high, 85 C, 1.62 V
+      * - gain_hi
+        - 9 dB
+        - 9.73 dB
+        - 9.65 dB (12.90 dB at tt)
+        - ff, res low, 85 C, 1.62 V
+      * - gain_lo
+        - -3 to 3 dB
+        - -2.90 to 1.54 dB
+        - -2.45 to 1.96 dB
+        - ff, res low, 85 C, 1.62 V and ss, res high, 27 C, 1.98 V
+      * - nf
+        - 5 dB
+        - 5.40 dB, 5 points out
+        - 5.42 dB, 5 points out
+        - ff, res low, 85 C, 1.62 V
+      * - mu_hi, mu_lo
+        - 1
+        - 1.113, 1.114
+        - 1.114, 1.114 (0.1 GHz)
+        - ff, res low, -40 C, 1.98 V
+      * - mu_hi, mu_lo with 0.5 nH
+        - 1
+        - 1.092, 1.114
+        - 1.048 (6 GHz), 1.114
+        - ff, res low, -40 C, 1.98 V
+      * - s11_2ghz_hi
+        - -20 dB at tt
+        - -22.95 dB
+        - -24.70 dB
+        - tt
+
+   At the corners alone the power row reads 22.37 mW at tt, function_hi 10.73
+   to 13.65 dB and function_lo -1.50 to 1.49 dB (`signoff sim
+   signoff/cavrin.toml power system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+   --samples 0`), and the model bench reads within 0.256 dB (high range,
+   ff_cold) and 0.359 dB (low range, ff_hot) of the transistors. Every
+   headroom row of `make headroom` holds, the least being 125.7 mV on a signal
+   device, 157.4 mV on a bias copy, 171.0 mV on the buffer copy and 0.708 V at
+   out, all at ss, res high, 85 C, 1.62 V. Over 30 mismatch samples the low
+   range reads -2.83 to -2.06 dB at ff, res low, 85 C, 1.62 V and 1.51 to
+   2.49 dB at ss, res high, 27 C, 1.98 V. With both bonds at 0, 0.1 and
+   0.4 nH in every pairing the least mu is 1.114 in both ranges, except with
+   VSSO at 0 and VSS at 0.4 nH (0.904 at ff, res high, -40 C, 1.98 V), a
+   pairing outside the bond range noted under Unequal bonds.
+
+   In the high range Msw's source and drain assignment flips with the sign of
+   its residual Vds, and the Rp change flipped it at ff, res low, 85 C,
+   1.62 V. Both states were run at the worst points (1 Gohm from VDD to F,
+   then to P). The grid figures are the worse state to within 0.014 dB: S11
+   hi -7.195 and -7.387 dB at ff, res high, 85 C, 1.62 V, NF 5.403 and
+   5.423 dB and the high range 9.738 and 9.650 dB at ff, res low, 85 C,
+   1.62 V.
+
+   With 20 fF added on core and on g for the route from the core pair to Cin
+   and g, S11 hi reads -6.95 dB and S11 lo -7.79 dB at ff, res high, 85 C,
+   1.62 V, and NF 5.47 dB at ff, res low, 85 C, 1.62 V. S11 lo then misses
+   -8 dB, so the wire load of the drawn route takes the low range's margin.
+
+Where the match is lost
+   At ff, res high, 85 C, 1.62 V the impedance at RFIN falls to 24 ohm near
+   2.6 GHz and turns inductive above it. The impedance of the amplifier alone,
+   read through a 0 V source between core and lna, shows why. As a parallel R
+   and C (high range):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - grid point
+        - 1 GHz
+        - 2 GHz
+        - 3 GHz
+      * - tt, 27 C, 1.8 V
+        - 37 ohm, 0.40 pF
+        - 56 ohm, 0.55 pF
+        - 71 ohm, 0.88 pF
+      * - ff, res high, 85 C, 1.62 V
+        - 56 ohm, 0.70 pF
+        - 78 ohm, 0.91 pF
+        - 89 ohm, 1.16 pF
+      * - ff, res low, 85 C, 1.62 V
+        - 47 ohm, 0.96 pF
+        - 62 ohm, 0.83 pF
+        - 72 ohm, 1.03 pF
+
+   With the constant-gm bias gm RL no longer moves with the poly, so the
+   input resistance (Rf + RL)/(1 + gm RL) scales with the sheet resistance
+   and is highest at res high, where the output pole (RL and the MIM
+   capacitance both high) also lowers the loop gain towards 3 GHz. Added
+   capacitance moved S11 hi at that point by -0.41 dB for 50 fF on out,
+   -0.31 dB for 50 fF on core, -0.26 dB for 50 fF on g and -0.10 dB for
+   100 fF on d.
+
+Noise at the worst point
+   Shares of the output noise at 2 GHz, ff, res low, 85 C, 1.62 V (NF
+   5.40 dB), from ngspice's integrated noise over 10 MHz on the grid run's
+   noise deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - source
+        - share
+      * - source resistor
+        - 28.8 %
+      * - M1
+        - 27.4 %
+      * - buffer gate stopper (100 ohm)
+        - 6.9 %
+      * - Mp
+        - 4.7 %
+      * - M2
+        - 4.7 %
+      * - follower
+        - 3.5 %
+      * - M1 gate resistance
+        - 3.1 %
+      * - buffer sink
+        - 3.1 %
+      * - Rf
+        - 2.6 %
+      * - line sections
+        - 2.5 %
+      * - VSSO damping resistor
+        - 0.7 %
+
+   The buffer (stopper, follower, sink, damping) gives 14 % of the noise.
+   At the same point M2 carries 3.7 mA of M1's 8.5 mA, because Mp takes the
+   rest, and its gm of 29 mS against M1's output conductance of 12.5 mS
+   (gm1/gds1 6.7 at 0.15 um) passes only 0.65 of the signal current to out.
+   From 1.62 to 1.98 V M2's Vds rises from 0.47 to 0.78 V and its output
+   conductance falls from 4.2 to 3.3 mS, which is most of the 1 dB of gain
+   and 0.3 dB of NF between the two supplies.
+
+Attempts on S11 hi and NF
+   S11 hi is read at ff, res high, 85 C, 1.62 V, NF and the high range at
+   ff, res low, 85 C, 1.62 V, and mu with 0.5 nH on both bonds at ff, res
+   low, -40 C, 1.98 V. Rows marked main start from the design before the
+   kept changes, the others from the design with cf2 at 10 pF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - S11 hi (dB)
+        - NF (dB)
+        - high range (dB)
+        - mu, 0.5 nH
+        - other
+      * - main
+        - -6.89
+        - 5.40
+        - 9.73
+        - 1.092
+        -
+      * - loop current up 7 % (bias resistor 1.2 kohm), VCAS resistor 2.4 kohm, cf2 10 pF
+        - -7.59
+        - 5.29
+        - 9.76
+        - 1.025
+        - headroom at ss, res high, 85 C, 1.62 V: bias copy 44 mV, signal device -20 mV, out 0.649 V
+      * - the same with the VCAS resistor at 1.9 kohm
+        - -7.48
+        - 5.35
+        - 9.74
+        - 1.021
+        - bias copy 136 mV, signal device 74 mV, out 0.671 V
+      * - loop current up 7 %, VCAS resistor 1.77 kohm, RL 226 ohm, cf2 10 pF, Rp 160 ohm (grid run, worse Msw state)
+        - -7.25
+        - 5.40
+        - 9.64
+        -
+        - every headroom row met (out 0.715 V); S11 hi at ff, res high, 85 C, 1.98 V -7.89 dB against -8.05 dB, 3 points out
+      * - series 2 kohm and 0.2 pF across Rf
+        - -8.30
+        - 5.67
+        - 8.91
+        -
+        - low range -3.26 dB
+      * - series 2 kohm and 0.1 pF across Rf, buffer Cin 3.6 pF
+        - -8.04
+        - 5.61
+        - 9.32
+        -
+        - low range -2.81 dB
+      * - gate stopper 20 ohm
+        - -7.64
+        - 5.12
+        - 9.99
+        - 0.818
+        -
+      * - gate stopper 20 ohm, 100 ohm and 0.5 pF from the follower gate to VSSO
+        - -5.97
+        - 5.50
+        - 6.74
+        - 0.923
+        -
+      * - gate stopper 20 ohm, 50 ohm and 1 pF from the follower source to VSSO
+        - -7.12
+        - 5.14
+        - 9.26
+        - 0.893
+        -
+      * - gate stopper 85 ohm
+        - -7.25
+        - 5.35
+        - 9.80
+        - 1.003
+        -
+      * - buffer Cin 3.6 pF
+        - -7.00
+        - 5.37
+        - 10.14
+        - 1.055
+        - low range -2.43 dB
+
+   Values of one element tried from main moved the two rows in opposite
+   directions: the gate stopper at 50 and 70 ohm (S11 -7.08 and -6.99 dB,
+   NF 5.23 and 5.30 dB, mu with 0.5 nH 0.946 and 1.004), Rf at 385 ohm
+   (-7.27 dB, 5.47 dB), Cx at 0 and 40 fF (-6.61 and -7.07 dB), RL at
+   215 ohm (-6.90 dB, 5.44 dB), the line at 36 and 52 ps (-6.65 and
+   -6.43 dB) and VCAS 0.1 V lower (-6.77 dB, 5.47 dB). With the stopper at
+   20 ohm and 0.5 nH on both bonds, mu stayed at 0.78 to 0.90 near 6 GHz
+   with the VSSO damping at 6 ohm, the output coupling at 10 pF, 40 pF of
+   VDD decoupling in lna, no VDD to VSSO decoupling, the lna damping at
+   1.4 ohm, a series 25 to 100 ohm and 0.5 to 2 pF from RFOUT to VSSO or VSS,
+   and with the buffer's bottom plates and junctions moved to VSSO, so the
+   minimum is the return of the output current through the bonds and not the
+   substrate.
+
+   A faster bias loop buys S11 and noise, but the VCAS copy and out run out
+   of headroom at ss, res high, 85 C, 1.62 V. With VCAS and RL lowered to
+   hold the headroom it bought 0.06 dB of S11 and 0.02 dB of NF at the worst
+   points for about 1 mW and lost 0.16 dB of S11 at 1.98 V, so it was not
+   kept. Feedback that rises with
+   frequency across Rf buys S11 for gain and noise, and a smaller gate stopper
+   buys noise, gain and S11 for mu with 0.5 nH. Neither row can be met with
+   the lna_core devices as drawn.
+
+Planted faults on the kept design
+   On copies with each patch applied, `signoff sim signoff/cavrin.toml sparam
+   --corner tt --samples 0` read gain_hi_db -5.83 dB with buffer_coupling and
+   gain_lo_db -19.53 dB with range_select (tt, 27 C, 1.8 V), and the model
+   bench read model_gain_lo_db -9.07 dB with range_select. The range_select
+   copy with lna as before the kept changes read -19.41 dB, so the -7.48 dB
+   under Range select slip and the model predates the constant-gm bias and
+   the package. The model no longer follows the slip, which the gain_lo row
+   still catches.
+
+What stays open
+   S11 hi (-7.20 dB, 2 of 45 points) and NF (5.42 dB, 5 of 45 points) miss
+   their limits. The budgets of -8.5 dB for S11 (both ranges), 4.8 dB for NF,
+   10 dB for the high range and -2.0 to 2.35 dB for the low range (read -2.45
+   to 1.96 dB) are missed. A 20 fF wire load on core and g takes S11 lo under
+   -8 dB at ff, res high, 85 C, 1.62 V. The remaining levers are in lna_core:
+   M2's share of the current against Mp and M1's output conductance at
+   0.15 um.
