@@ -1230,3 +1230,108 @@ Rail metal counted in the leg totals
    `signoff sim signoff/cavrin.toml esd_ps esd_nd --corner ss_cold --at temp=85` on the
    new floorplan read the gate at 3.09 V (PS) and 3.28 V (ND), against 3.08 and 3.26 V
    before, with every node at 0 V at the end of the hold.
+
+Melting density of the zap conductors
+   An HBM pulse decaying with tau = 150 ns puts J0^2 tau / 2 of action into a conductor.
+   A layer melts when that reaches K = cv / (rho tc1) ln((1 + tc1 (Tm - 30 C)) / (1 +
+   tc1 (85 C - 30 C))), with cv = 2.43 J/cm3/K and Tm = 660 C for aluminium, rho the
+   kit's high-end sheet (Magic's hrhc variant) times the layer's thickness (Magic's
+   height table) and tc1 the kit's metal model coefficient at its 30 C tnom. The
+   quadratic coefficient is left out, because it would be extrapolated far past its fit
+   and, being negative, would raise K. The limit is half of J0 = sqrt(2 K / tau).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - layer
+        - sheet (ohm), thickness (um)
+        - tc1 (1/K)
+        - K (A2 s/cm4)
+        - melting J0 (A/cm2)
+      * - metal1
+        - 0.145, 0.36
+        - 3.179e-3
+        - 1.37e8
+        - 4.28e7
+      * - metal2
+        - 0.145, 0.36
+        - 3.161e-3
+        - 1.38e8
+        - 4.29e7
+      * - metal3, metal4
+        - 0.056, 0.845
+        - 3.424e-3
+        - 1.47e8
+        - 4.42e7
+      * - metal5
+        - 0.036, 1.26
+        - 3.500e-3
+        - 1.51e8
+        - 4.50e7
+
+   scripts/leg_totals.tcl prints each conductor's worst layer against that limit in
+   build/extract/legs.txt, worst first. A stripe's current is its pair's share over the
+   stripes of the conducting diode (pd2nw in PS, pw2nd in ND), scanned from half a
+   micrometre below the stripe's top to the IO bar; a side tap carries one stripe's
+   worth where it leaves the plate; the IO bar, the leg and the clamp's rail (its
+   narrowest section from the bus to the array) carry the pair's whole share. The
+   current splits over stacked layers by sheet conductance. The shares are 1.10 A (pad
+   pair) and 0.42 A (core pair), from the ss, res and cap high, 85 C runs above (0.99 A
+   and 0.37 A at most) with about 12 % on top; the other ESD points were not read for
+   them. On the extracted core of the new floorplan:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - conductor
+        - layer
+        - current (mA)
+        - ratio to the limit
+      * - pad pair pw2nd stripe and neck (ND)
+        - metal2
+        - 100
+        - 2.20
+      * - pad pair p-tap (ND)
+        - metal1
+        - 100
+        - 1.37
+      * - core pair pw2nd stripe and neck (ND)
+        - metal2
+        - 60
+        - 1.32
+      * - pad pair n-tap (PS)
+        - metal1
+        - 45.8
+        - 1.01
+      * - pad pair pd2nw stripe and neck (PS)
+        - metal2
+        - 45.8
+        - 1.01
+      * - pad pair IO bar
+        - metal3
+        - 461
+        - 0.82
+      * - core pair p-tap (ND)
+        - metal1
+        - 60
+        - 0.82
+      * - core pair n-tap and pd2nw stripe (PS)
+        - metal1, metal2
+        - 30
+        - 0.66
+      * - core pair IO bar
+        - metal3
+        - 176
+        - 0.31
+      * - clamp rails, legs
+        - metal4, metal5
+        - 247 to 1100
+        - 0.21 at most
+
+   The pad pair's pw2nd necks sit at 1.10 times the melting density, as the review
+   found. Every row but the core pair's bar, the legs and the rails misses. Doubling the
+   necks and the upper stripes in metal3 and metal4 would bring the pad pair's pw2nd
+   stripe to about 0.4 by hand, but was not drawn yet; the taps carry their current on
+   metal1 alone down to the plate, and metal2 over them would couple to the IO stripes
+   beside them. These rows are open.
+

@@ -164,6 +164,12 @@ proc ::leg_totals::within {boxes cutLayer region} {
 proc ::leg_totals::height {boxes x band} {
     variable metal4
     variable metal5
+    lassign [height_parts $boxes $x $band] four five
+    expr {$four + $five * $metal4 / $metal5}
+}
+
+# metal4 and metal5 heights of the clamp's rail at x
+proc ::leg_totals::height_parts {boxes x band} {
     lassign $band bottom top side
     set pieces {}
     foreach rect [layer $boxes MET4] {
@@ -195,19 +201,19 @@ proc ::leg_totals::height {boxes x band} {
         }
     }
     if {$high <= $low} {
-        return 0.0
+        return {0.0 0.0}
     }
-    set total [expr {$high - $low}]
+    set five 0.0
     foreach rect [layer $boxes MET5] {
         lassign $rect x0 y0 x1 y1
         if {$x >= $x0 && $x <= $x1} {
             set overlap [expr {min($y1, $high) - max($y0, $low)}]
             if {$overlap > 0} {
-                set total [expr {$total + $overlap * $metal4 / $metal5}]
+                set five [expr {$five + $overlap}]
             }
         }
     }
-    return $total
+    list [expr {$high - $low}] $five
 }
 
 # squares of a net's metal4 along x from a to b
@@ -228,7 +234,7 @@ proc ::leg_totals::squares {boxes a b net band} {
 
 # the clamp's rail on one side: {parts counts}. The bus lands where the pair net's
 # metal4 comes nearest the finger array.
-proc ::leg_totals::clamp_rail {rail pair net} {
+proc ::leg_totals::clamp_rail {rail pair net leg} {
     variable cut
     variable metal4
     variable finger
@@ -303,6 +309,19 @@ proc ::leg_totals::clamp_rail {rail pair net} {
         fail "no metal4 rail on $net"
     }
     set run [expr {[squares $rail $from $near $net $band] + [squares $rail $near $far $net $band]}]
+
+    # the rail's narrowest section between the bus and the array, for the densities
+    variable sections
+    set narrowest ""
+    set steps [expr {max(1, int(ceil(abs($near - $from) / 0.5)))}]
+    for {set k 0} {$k < $steps} {incr k} {
+        set x [expr {min($from, $near) + ($k + 0.5) * abs($near - $from) / $steps}]
+        set section [height_parts $rail $x $band]
+        if {$narrowest eq "" || [lindex $section 0] + [lindex $section 1] < [lindex $narrowest 0] + [lindex $narrowest 1]} {
+            set narrowest $section
+        }
+    }
+    dict set sections $leg $narrowest
     dict set parts clamp_metal4 [expr {$metal4 * $run}]
     list $parts $counts [format "array x %.1f to %.1f, bus at x %.1f to %.1f, %.2f squares" $ax0 $ax1 $x0 $x1 $run]
 }
@@ -420,7 +439,7 @@ proc ::leg_totals::totals {folder} {
         lassign [dict get $buses $leg] width length
         dict set parts bus [expr {$metal4 * $length / $width}]
         dict set parts diode $diode
-        lassign [clamp_rail [dict get $clampRails $clampSide] $rail $clampSide] clampParts clampCounts clampNote
+        lassign [clamp_rail [dict get $clampRails $clampSide] $rail $clampSide $leg] clampParts clampCounts clampNote
         set parts [dict merge $parts $clampParts]
         set total [tcl::mathop::+ {*}[dict values $parts]]
         dict set totals $leg $total
@@ -435,6 +454,219 @@ proc ::leg_totals::totals {folder} {
     list $totals $comments
 }
 
+# adiabatic melting density of each layer in the zap: an HBM pulse decaying with tau puts
+# J0^2 tau / 2 of action into a conductor, which melts when that reaches
+# K = cv / (rho tc1) ln((1 + tc1 (Tm - tnom)) / (1 + tc1 (T0 - tnom))), with rho the
+# kit's high-end sheet times its thickness and tc1 its linear temperature coefficient
+namespace eval ::leg_totals {
+    # high-end ohms a square (Magic's hrhc variant), thickness in um (Magic's height
+    # table), tc1 from the kit's metal models (tnom 30 C)
+    variable layers {
+        MET1 {0.145 0.36 3.179e-3}
+        MET2 {0.145 0.36 3.161e-3}
+        MET3 {0.056 0.845 3.424e-3}
+        MET4 {0.056 0.845 3.424e-3}
+        MET5 {0.036 1.26 3.500e-3}
+    }
+
+    # aluminium's heat capacity in J/cm3/K and melting point, the zap's start at the
+    # high end of the range, the HBM decay and the half that the limit keeps
+    variable heat 2.43
+    variable melting 660.0
+    variable start 85.0
+    variable nominal 30.0
+    variable tau 150e-9
+    variable share 0.5
+
+    # each pair's peak share of the 1.33 A zap: ss, res and cap high, 85 C reads 0.99 A
+    # (PS) and 0.95 A (ND) at the pad pair and 0.33 and 0.37 A at the core pair, taken
+    # here with about 12 % on top
+    variable pair_amps {PAD 1.10 CORE 0.42}
+}
+
+# A/cm2 at which a layer melts in the zap
+proc ::leg_totals::melting_density {layer} {
+    variable layers
+    variable heat
+    variable melting
+    variable start
+    variable nominal
+    variable tau
+    if {![dict exists $layers $layer]} {
+        fail "no melting density for layer $layer"
+    }
+    lassign [dict get $layers $layer] sheet thickness tc1
+    set rho [expr {$sheet * $thickness * 1e-4}]
+    set action [expr {$heat / ($rho * $tc1) * log((1.0 + $tc1 * ($melting - $nominal)) / (1.0 + $tc1 * ($start - $nominal)))}]
+    expr {sqrt(2.0 * $action / $tau)}
+}
+
+# a conductor's current split over its layers by sheet conductance, each layer given as
+# {layer width_um}; returns the worst {layer amps density limit ratio}
+proc ::leg_totals::worst_layer {amps parts} {
+    variable layers
+    variable share
+    set conductance 0.0
+    foreach {layer width} $parts {
+        if {$width > 0} {
+            set conductance [expr {$conductance + $width / [lindex [dict get $layers $layer] 0]}]
+        }
+    }
+    if {$conductance <= 0} {
+        fail "a conductor with no metal"
+    }
+    set worst ""
+    foreach {layer width} $parts {
+        if {$width <= 0} {
+            continue
+        }
+        lassign [dict get $layers $layer] sheet thickness
+        set current [expr {$amps * $width / $sheet / $conductance}]
+        set density [expr {$current / ($width * $thickness * 1e-8)}]
+        set limit [expr {$share * [melting_density $layer]}]
+        set ratio [expr {$density / $limit}]
+        if {$worst eq "" || $ratio > [lindex $worst end]} {
+            set worst [list $layer $current $density $limit $ratio]
+        }
+    }
+    return $worst
+}
+
+# widths of each metal of a net over the point (x, y), clipped to x +- reach
+proc ::leg_totals::widths_at {boxes x y reach} {
+    set parts {}
+    foreach layer {MET1 MET2 MET3 MET4 MET5} {
+        set width 0.0
+        foreach rect [layer $boxes $layer] {
+            lassign $rect x0 y0 x1 y1
+            if {$y >= $y0 && $y <= $y1 && $x1 >= $x - $reach && $x0 <= $x + $reach} {
+                set width [expr {$width + min($x1, $x + $reach) - max($x0, $x - $reach)}]
+            }
+        }
+        lappend parts $layer $width
+    }
+    return $parts
+}
+
+# worst over y from a to b of a conductor at x
+proc ::leg_totals::worst_scan {boxes x a b reach amps} {
+    set worst ""
+    set steps 40
+    for {set k 0} {$k <= $steps} {incr k} {
+        set y [expr {$a + ($b - $a) * $k / double($steps)}]
+        set row [worst_layer $amps [widths_at $boxes $x $y $reach]]
+        if {$worst eq "" || [lindex $row end] > [lindex $worst end]} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+proc ::leg_totals::centre {rect} {
+    lassign $rect x0 y0 x1 y1
+    list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+}
+
+# the diode stripes of a line-end net: diffusion under the implant
+proc ::leg_totals::stripes {boxes implant} {
+    set found {}
+    foreach rect [layer $boxes DIFF] {
+        lassign [centre $rect] x y
+        if {[inside $x $y [layer $boxes $implant]]} {
+            lappend found $rect
+        }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# every conductor of the zap path as {name layer amps density limit ratio}: each pair's
+# IO bar, its stripes with their necks up to the bar, the rail taps beside the stripes,
+# the legs and the clamp's rails from the bus to the array
+proc ::leg_totals::densities {folder} {
+    variable pair_amps
+    variable legs
+    variable sections
+    set sections [dict create]
+    totals $folder
+    set buses [bus_geometry [file join $folder cavrin_core.magic.spice]]
+    set rows {}
+    foreach {leg net line kind clampSide} $legs {
+        set amps [dict get $pair_amps $line]
+        set end [read_cif [file join $folder net_$line.cif]]
+        set rail [read_cif [file join $folder net_$net.cif]]
+        set implant [expr {$kind eq "pd2nw" ? "PSDM" : "NSDM"}]
+        set tapImplant [expr {$kind eq "pd2nw" ? "NSDM" : "PSDM"}]
+        set found [stripes $end $implant]
+        if {![llength $found]} {
+            fail "no $kind stripe on $line"
+        }
+        set each [expr {$amps / [llength $found]}]
+        set pitch 2.0
+        if {[llength $found] > 1} {
+            set pitch [expr {[lindex [centre [lindex $found 1]] 0] - [lindex [centre [lindex $found 0]] 0]}]
+        }
+
+        # the bar is the line net's widest metal2, and each stripe's neck runs up to it
+        set bar ""
+        foreach rect [layer $end MET2] {
+            lassign $rect x0 y0 x1 y1
+            if {$bar eq "" || $x1 - $x0 > [lindex $bar 2] - [lindex $bar 0]} {
+                set bar $rect
+            }
+        }
+        if {$bar eq ""} {
+            fail "no metal2 on $line"
+        }
+        set worst ""
+        foreach stripe $found {
+            lassign $stripe x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            set row [worst_scan $end $x [expr {$y1 - 0.5}] [expr {[lindex $bar 1] - 0.01}] [expr {$pitch / 2.0}] $each]
+            if {$worst eq "" || [lindex $row end] > [lindex $worst end]} {
+                set worst $row
+            }
+        }
+        lappend rows [list "${leg}_stripe" {*}$worst]
+
+        # taps: the rail net's side taps between the stripes, each feeding a stripe's
+        # worth, scanned across the stripes' lower end where they join the plate
+        set low [lindex [lsort -real [lmap stripe $found {lindex $stripe 1}]] 0]
+        set left [expr {[lindex $found 0 0] - $pitch}]
+        set right [expr {[lindex $found end 2] + $pitch}]
+        set worst ""
+        foreach rect [layer $rail TAP] {
+            lassign $rect x0 y0 x1 y1
+            lassign [centre $rect] x y
+            if {$y1 - $y0 <= $x1 - $x0 || $y0 > $low || $y1 < $low || $x < $left || $x > $right
+                    || ![inside $x $y [layer $rail $tapImplant]]} {
+                continue
+            }
+            set row [worst_scan $rail $x [expr {$low - 0.25}] [expr {$low + 0.25}] [expr {$pitch / 2.0}] $each]
+            if {$worst eq "" || [lindex $row end] > [lindex $worst end]} {
+                set worst $row
+            }
+        }
+        if {$worst eq ""} {
+            fail "no side tap on $net"
+        }
+        lappend rows [list "${leg}_tap" {*}$worst]
+
+        # the leg resistor at its drawn width, and the pair's IO bar with the whole share
+        lassign [dict get $buses $leg] width length
+        lappend rows [list "${leg}_leg" {*}[worst_layer $amps [list MET4 $width]]]
+        lassign [dict get $sections $leg] four five
+        lappend rows [list "${leg}_clamp_rail" {*}[worst_layer $amps [list MET4 $four MET5 $five]]]
+        lassign [centre $bar] x y
+        set height [expr {[lindex $bar 3] - [lindex $bar 1]}]
+        set parts {}
+        foreach layer {MET2 MET3 MET4} {
+            lappend parts $layer [expr {[inside $x $y [layer $end $layer]] ? $height : 0.0}]
+        }
+        lappend rows [list "[string tolower $line]_bar" {*}[worst_layer $amps $parts]]
+    }
+    return [lsort -unique -index 0 $rows]
+}
+
 proc ::leg_totals::main {arguments} {
     if {[llength $arguments] != 1} {
         puts stderr "usage: leg_totals.tcl FOLDER"
@@ -445,8 +677,17 @@ proc ::leg_totals::main {arguments} {
         return 1
     }
     lassign $result totals comments
+    if {[catch {densities [lindex $arguments 0]} rows]} {
+        puts stderr "leg totals: $rows"
+        return 1
+    }
     puts "# written by scripts/leg_totals.tcl from [lindex $arguments 0]"
     puts [join $comments \n]
+    puts "# densities in the zap against half the adiabatic melting density, worst first"
+    foreach row [lsort -real -decreasing -index end $rows] {
+        lassign $row name layer amps density limit ratio
+        puts [format "# density %s %s %.1f mA %.3g A/cm2 limit %.3g ratio %.2f" $name $layer [expr {$amps * 1e3}] $density $limit $ratio]
+    }
     dict for {leg ohms} $totals {
         puts [format "%s %.4f" $leg $ohms]
     }
