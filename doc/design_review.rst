@@ -6,10 +6,12 @@ They worked concrete cases through it by hand and reported faults that they
 could show. A second reading of the plan and the specification added cases
 S1 and S2, a reading of the plan for the drawn core added D1 to D5 and the
 findings on the first cut F1 to F4, and a reading of the model's plan added
-M2 to M4. Nothing in any reading was simulated. M1 came from the first run of
+M2 to M4, and the runs of the built IP over its operating range V1 to V10 with a reading of the revised plan P1 to P6. Nothing in the readings was simulated. M1 came from the first run of
 the model bench. Each
-case stays in this table with the test or run that covers it and where it
-stands at the last sign-off run, which simulates the extracted core.
+case stays in this table with the test or run that covers it. The figures of
+the R to M rows come from the sign-off run of the drawn core at the five
+corners, before the grid, the VSSO pin and the constant-gm bias; the V and P
+rows give where each stands at the grid run named in them.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +190,83 @@ stands at the last sign-off run, which simulates the extracted core.
      - medium
      - Every real output is NaN for x or z.
      - tests/model/cavrin_tb.sv in `make test`: x and z give NaN on every output, and no output is NaN with the pin at 0 or 1.
+   * - V1
+     - Over the 45-point grid the extracted design missed high-range S11 (-6.53 dB at ff, res high, 85 C, 1.62 V), the low-range gain (-4.47 dB at ff, res low, 85 C, 1.62 V) and NF (5.58 dB there). At low supply on fast silicon VCAS fell to 1.07 V and the loop gain dropped.
+     - high
+     - VCAS and M1's current from a constant-gm bias loop inside the NMOS mirror fed by IBIAS, with NMOS replicas of M1 and M2 referred to VSS, so M1's gm follows 1/R of the poly and not VDD (design notes, bias and amplifier over the range).
+     - the locked RF rows at all 45 points (signoff run signoff/cavrin.toml on commit 0114050, extracted core): the low-range gain now holds (-2.44 to 1.96 dB), the high-range S11 reads -7.34 dB at ff_cold, 85 C, 1.62 V and NF 5.40 dB at ff_hot, 85 C, 1.62 V, both unmet and pending with three recorded circuit changes.
+   * - V2
+     - With VSS through 0.25 nH and RFOUT's load at board ground, mu read 0.82 near 6 GHz at ff, res low, -40 C, 1.98 V, because the buffer's output current returned through the VSS bond, which is M1's source.
+     - high
+     - The buffer's sink returns through its own ground pin VSSO with 40 pF and 2 ohm from VDD to VSSO, and a 100 ohm gate stopper rolls the follower off above the band (design notes, package and stability).
+     - mu_hi and mu_lo over the grid: 1.11 at ff_hot, -40 C, 1.98 V; project rows mu_hi_lvss and mu_lo_lvss with 0.5 nH on both grounds: 1.05 (signoff run signoff/cavrin.toml on commit 0114050, extracted core); the sweep from 0 to 0.5 nH is in the design notes. Met.
+   * - V3
+     - The ND bench started from a false operating point at tt and ff, -40 C, and read the gate 0.5 V high.
+     - medium
+     - Both ESD decks start with uic and no .ic list, hold the zap at 0 V for 5 ns and print start_max_v over every node vector at 5 ns.
+     - project rows esd_start_ps and esd_start_nd at every corner at -40 and 85 C: 0 V (signoff run signoff/cavrin.toml on commit 0114050, extracted core); the fault esd_nd_uic removes uic and is caught (0.45 V at ss_hot, -40 C). Met. The false start now reads up to 0.45 V, not 0.65 V, because the new clamp driver and bleeder change it.
+   * - V4
+     - The leg totals stopped where each leg lands on the clamp's rail and used the n-diode value for the p-diode; the limit was reached with 1.33 (ND) and 1.42 (PS) times the legs.
+     - high
+     - Legs counted to the clamp's finger array with its own rails, 1.2 ohm a diode, metal5 shunts over the clamp's rails; the 3.3 V budget at 1x and a run with every leg at 1.5 times its total.
+     - esd_gate_ps and esd_gate_nd at every ESD point with legs of 2.35 to 3.56 ohm: 3.10 and 3.29 V at ss_cold, 85 C (signoff run signoff/cavrin.toml on commit 0114050, extracted core), inside the 3.3 V budget. With every leg at 1.5 times its total a separate run read 3.90 and 4.12 V, unmet; signoff refuses the leg scale as a row parameter, so it is a 'tool:' row in signoff/pending.
+   * - V5
+     - The core pair sat about 250 um of routing from g across the clamp, with no wire load for that route in any run.
+     - medium
+     - lna_core is placed above the clamp with its gate end 4 um from the core pair; the routes to the Cin site are 10 um from the core pair and 7.5 um to g, loaded with 3 fF and 2 fF in cavrin.
+     - DRC and LVS of the core in signoff run signoff/cavrin_core.toml: clean. The S11 rows on the new floorplan as in V1. 20 fF more on core and g takes the low-range S11 to -7.79 dB, listed as margin_wire_load.
+   * - V6
+     - The pad pair's metal2 IO stripe necks carried about 95 mA each in ND, 1.0 to 1.07 times the adiabatic melting density.
+     - high
+     - Each conductor's density printed by scripts/leg_totals.tcl against half its adiabatic melting density, derived in the design notes; the neck widening is not drawn yet.
+     - tests/leg_totals.test holds the densities; the pad pair's pw2nd stripes and necks read 2.20 times the limit, unmet and listed in signoff/pending (esd_metal_density).
+   * - V7
+     - A 1 us supply ramp fired the clamp, and the datasheet gave no shortest ramp.
+     - medium
+     - The datasheet gives the shortest ramp that keeps the clamp off at the longest-RC point with fast devices, from a run.
+     - 5 us is the shortest ramp that keeps the clamp off at ff, res and cap high, 85 C, 1.98 V (a 4 us ramp fires it), from a run of the clamp deck with the ramp changed (design notes). Met.
+   * - V8
+     - The shipped model has the tt parameters only and no supply, bias or power-down pins, so away from tt it differs from the transistors.
+     - medium
+     - A parameter set for each corner written by the model bench and the transistor view's pins, a later step of the model.
+     - open, listed in signoff/pending (review_V8); the model rows still compare a model re-parameterised at each corner.
+   * - V9
+     - The datasheet's table showed two unmet rows with no mark and gave power at tt only.
+     - low
+     - The table generator marks every row met, unmet or out of reach from signoff/pending and names each row's worst point; min, typ and max run over the grid.
+     - tests/datasheet.test (status, worst point in both orders, garbled limit, a met row still pending fails); doc/datasheet_table.rst from the final sign-off run.
+   * - V10
+     - With the grid on the ramp row the clamp drew 247.5 uA during the 10 us ramp at ff, res and cap high, 85 C, 1.98 V.
+     - high
+     - A three-stage driver whose small first stage alone sees the trigger's lag, with a 100 kohm bleeder on the clamp gate (design notes, clamp and ESD path over the range).
+     - clamp_ramp over the grid: 4.91 uA worst at ss_cold, -40 C, 1.98 V and 4.29 uA at ff_cold, 85 C, 1.98 V; clamp_leak 0.033 uA (signoff run signoff/cavrin.toml on commit 0114050, extracted core). Met.
+   * - P1
+     - A low range that just meets a grid budget of +-2.5 dB reads beyond +-3 dB over mismatch, and the spread was mostly common to both ranges.
+     - high
+     - Shares of the spread from simulated 1 % perturbations (design notes), a bias whose gm follows 1/R of the poly and rises with temperature, and the mismatch rows at the low range's two worst grid points.
+     - gain_lo over the grid -2.44 to 1.96 dB (signoff run signoff/cavrin.toml on commit 0114050, extracted core); mismatch rows at ff_hot, 85 C, 1.62 V and ss_cold, 27 C, 1.98 V read -2.83 to -2.06 and 1.51 to 2.49 dB (signoff sim, 30 seeds). The -2.0 dB budget end is missed (budget_gain_lo).
+   * - P2
+     - The 20 mW budget could not hold the NF at ff_hot, and 4.7 dB over the grid needs about 24.8 mW.
+     - high
+     - Power budget 24 mW at tt from a noise table at the worst NF point, NF budget 4.8 dB.
+     - power 22.4 mW at tt (signoff run signoff/cavrin.toml on commit 0114050, extracted core), within the 24 mW budget; NF 5.40 dB at ff_hot, 85 C, 1.62 V misses the 4.8 dB budget and the limit (pending).
+   * - P3
+     - The ESD metal budget covered the legs, but the conductors at melting were the IO stripe necks, which no leg contained.
+     - high
+     - Every conductor in the zap path.
+     - as V6
+   * - P4
+     - An ESD start check on the t = 0 point reads the bench's own initial conditions and can never fail.
+     - medium
+     - uic with no .ic list, the zap held for 5 ns, the check over every node vector at 5 ns, and a case without uic that must fail.
+     - as V3
+   * - P5
+     - After the passive swap no corner paired high passives with 85 C or low passives with -40 C, the trigger's longest and shortest RC.
+     - medium
+     - clamp_ramp over the grid, the ESD rows at every corner at -40 and 85 C, the hold read at res and cap low, -40 C.
+     - clamp_ramp over the grid as V10; the hold reads at least 1.16 us at ff_hot, -40 C (design notes). Met.
+   * - P6
+     - A mu row with 0.5 nH at the corners' own supply and temperature never visits ff, res low, -40 C, 1.98 V.
+     - medium
+     - The 0.5 nH rows carry the grid.
+     - as V2

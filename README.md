@@ -18,7 +18,7 @@ RFIN --+----------+--- line70 (70 ohm, 44 ps) --+---- Cin ---- Rg ----+---- lna_
    pad_model  esd_pad_pair                esd_core_pair          Rdc RB        |
      100 fF   Dp1 to VDD, Dn1 to VSS      Dp2, Dn2                          Cf1 Rf Cf2, Rp + Msw, RL
               (each pair's rails reach the clamp through one metal4 leg resistor)
-VDD --- rail_clamp (RC trigger, inverter, 6000 um NMOS) --- VSS
+VDD --- rail_clamp (RC trigger, three inverters, 6000 um NMOS) --- VSS
 GAIN_HI --- range_buf --- hi, hi_b ---> Msw gate, M3 gate switch
 IBIAS ----- bias (NMOS mirror) ---> NBIAS, VCAS, BBIAS
 
@@ -48,72 +48,68 @@ from the GDS that `make layout` writes.
 | GAIN_HI | 1.8 V CMOS input, high selects the high range |
 | IBIAS | 100 uA fed into the pin from the chip's reference; with no current the amplifier is off |
 | VDD, VSS | 1.62 to 1.98 V supply, -40 to 85 C |
+| VSSO | ground of the output buffer's sink and its decoupling, bonded apart from VSS (0.1 to 0.5 nH, both bonds within that range) |
 
 ## Results
 
-Every figure below is from one sign-off run of the final design with the core
-extracted (`signoff run signoff/cavrin.toml`, which ended SIGNOFF OPEN with
-only the rows in `signoff/pending` open), the noise figure also from
-`signoff run signoff/cavrin_core.toml`, which ended SIGNOFF PASS with DRC and
-LVS of the core and its four pieces clean. `.ci/run` repeats both on a clean
-clone. "Extracted" means the core from its extraction with the rest of the IP
-from schematics. Worst means the worst corner of tt, ss_cold, ss_hot, ff_cold
-and ff_hot; the ESD rows run tt, ss_cold and ff_hot at -40 and 85 C. The
-datasheet's table is generated from the same run (`scripts/datasheet.tcl`).
+Every figure below is from one sign-off run of the merged design on commit
+0114050 (`signoff run signoff/cavrin.toml`, SIGNOFF OPEN with only the items in
+`signoff/pending` open, 21 minutes on six cores, of which the four planted
+faults took 19), the noise figure also from `signoff run
+signoff/cavrin_core.toml` (SIGNOFF OPEN on the nf row, with DRC and LVS of the
+core and its four pieces clean). "Extracted" means the core from its own
+extraction with the rest of the IP from schematics. The RF rows and the
+clamp's ramp row are judged on 45 grid points (five process and passive
+corners, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V), the ESD rows at every
+corner at -40 and 85 C. A grid point is written as corner, temperature and
+supply; ff_cold is ff with res and cap high, ff_hot ff with them low, ss_cold
+ss with them high, ss_hot ss with them low. Every bench feeds VDD through
+0.2 ohm and 1 nH and each ground pin through 0.05 ohm and 0.25 nH.
 
-| row | limit | tt | worst (corner) | source |
+| row | limit | tt, 27 C, 1.8 V | worst (grid point) | status |
 |---|---|---|---|---|
-| S11 0.5 to 3 GHz, high range | at most -8 dB | -9.82 dB | -8.44 dB (ss_hot) | extracted |
-| S11 0.5 to 3 GHz, low range | at most -8 dB | -10.44 dB | -9.33 dB (ff_cold) | extracted |
-| S21 at 2 GHz, high range | at least 9 dB | 14.50 dB | 11.75 dB (ff_hot) | extracted |
-| S21 at 2 GHz, low range | -3 to +3 dB | 0.29 dB | -2.46 dB (ff_hot), 2.16 dB (ss_cold) | extracted |
-| NF at 2 GHz, high range | at most 5 dB | 3.88 dB | 4.85 dB (ff_hot) | extracted |
-| gate peak, PS zap | at most 3.6 V | 2.83 V (85 C) | 2.97 V (ss_cold, 85 C) | extracted |
-| gate peak, ND zap | at most 3.6 V | 2.99 V (-40 C) | 3.10 V (ss_cold, 85 C) | extracted |
-| rail peak, PS and ND (project rows) | at most 3.6 V | 1.56 V (PS, -40 C) | 1.62 V (ss_cold, -40 C) | extracted |
-| oxide peak, PS and ND (project rows) | at most 3.6 V | 2.99 V (ND, -40 C) | 3.10 V (ss_cold, 85 C) | extracted |
-| clamp leakage, ff_hot | at most 5 uA | | 0.031 uA | extracted |
-| clamp current during the 10 us ramp | at most 10 uA | 4.48 uA | 5.32 uA (ff_hot) | extracted |
-| power, larger range | at most 25 mW | 23.3 mW | | extracted |
-| mu 0.1 to 10 GHz, high and low range | above 1 | 1.19 | 1.11 (ff_cold) | extracted |
-| transient gain, high range | at least 9 dB | 14.45 dB | 11.68 dB (ff_hot) | extracted |
-| transient gain, low range | -3 to +3 dB | 0.27 dB | -2.48 dB (ff_hot), 2.07 dB (ss_cold) | extracted |
-| high-range S21, 30 mismatch samples at tt | at least 9 dB | | 13.58 dB | extracted |
-| model gain against the transistors, high range | at most 0.5 dB | 0.047 dB | 0.066 dB (ff_cold) | model and extracted |
-| model gain against the transistors, low range | at most 0.5 dB | 0.009 dB | 0.025 dB (ss_hot) | model and extracted |
-| low-range S21, 30 mismatch samples at ss_cold (project row) | -3 to +3 dB | | 0.92 to 2.80 dB | extracted |
-| low-range S21, 30 mismatch samples at ff_hot (project row) | -3 to +3 dB | | -3.43 dB, unmet, out of reach | extracted |
-| S11 at 2 GHz, high range (project row) | at most -20 dB | -17.67 dB (-0.130 - j0.012), unmet, out of reach | | extracted |
-| stretch: S11 both ranges | at most -10 dB | -9.82 dB | -8.44 dB (ss_hot), missed | extracted |
+| S11 0.5 to 3 GHz, high range | at most -8 dB | -12.1 dB | -7.34 dB (ff_cold, 85 C, 1.62 V) | unmet at 2 of 45 points, pending |
+| S11 0.5 to 3 GHz, low range | at most -8 dB | -10.8 dB | -8.26 dB (ff_cold, 85 C, 1.62 V) | met |
+| S21 at 2 GHz, high range | at least 9 dB | 12.9 dB | 9.66 dB (ff_hot, 85 C, 1.62 V) | met |
+| S21 at 2 GHz, low range | -3 to +3 dB | 0.47 dB | -2.44 dB (ff_hot, 85 C, 1.62 V), 1.96 dB (ss_cold, 27 C, 1.98 V) | met |
+| NF at 2 GHz, high range | at most 5 dB | 4.12 dB | 5.40 dB (ff_hot, 85 C, 1.62 V) | unmet at 4 of 45 points, pending |
+| mu 0.1 to 10 GHz, both ranges | above 1 | 1.21 | 1.11 (ff_hot, -40 C, 1.98 V) | met |
+| mu with 0.5 nH on VSS and VSSO (project rows) | above 1 | | 1.05 (ff_hot, -40 C, 1.98 V) | met |
+| gate peak, PS zap (project row esd_gate_ps) | at most 3.6 V | 2.56 to 2.96 V | 3.10 V (ss_cold, 85 C) | met |
+| gate peak, ND zap (project row esd_gate_nd) | at most 3.6 V | 2.61 to 3.16 V | 3.29 V (ss_cold, 85 C) | met |
+| rail peak, PS and ND (project rows) | at most 3.6 V | | 1.94 V (PS, ff_cold, -40 C) | met |
+| oxide peak, PS and ND (project rows) | at most 3.6 V | | 3.29 V (ND, ss_cold, 85 C) | met |
+| every node before the zap (project rows) | at most 10 mV | 0 V | 0 V | met |
+| clamp leakage | at most 5 uA | | 0.033 uA (ff_hot, 85 C, 1.98 V) | met |
+| clamp current during the 10 us ramp | at most 10 uA | 3.87 uA | 4.91 uA (ss_cold, -40 C, 1.98 V) | met |
+| power, larger range | at most 25 mW | 22.4 mW | | met |
+| transient gain, high range | at least 9 dB | 12.9 dB | 10.7 dB (ff_hot) | met |
+| transient gain, low range | -3 to +3 dB | 0.45 dB | -1.49 dB (ff_hot), 1.49 dB (ss_cold) | met |
+| high-range S21, 30 mismatch samples at tt | at least 9 dB | | 12.2 dB | met |
+| S11 at 2 GHz, high range (project row) | at most -20 dB | -25.2 dB | | met |
+| model gain against the transistors | at most 0.5 dB | 0.20 / 0.27 dB | 0.26 dB (ff_cold, high), 0.36 dB (ff_hot, low) | met (model and extracted) |
 
-The model bench simulates the protection, the amplifier and the buffer each
-alone on the extracted core, runs the model in Icarus on their parameters and
-compares it with an AC run of the whole IP; its S11 at 2 GHz agrees within
-0.72 dB and its noise figure within 0.03 dB at every corner. `make linearity`
-(outside CI, tt, extracted) reads an input 1 dB compression point of
--17.3 dBm in the high range and -13.0 dBm in the low range,
-which the model's defaults carry.
+The locked esd_ps and esd_nd rows are refused by signoff, because their
+corners set a supply that the unpowered decks never use, and the project rows
+esd_gate_ps and esd_gate_nd judge the same figures (a 'tool:' row in
+signoff/pending). The low-range mismatch rows now run at the low range's two
+worst grid points (ff_hot, 85 C, 1.62 V and ss_cold, 27 C, 1.98 V); the run
+above still ran them at the corners' own pairing (-1.84 to -1.13 dB at ff_hot,
+0.57 to 2.03 dB at ss_cold), and `signoff sim` runs at the two grid points read
+-2.83 to -2.06 dB and 1.51 to 2.49 dB (doc/design_notes.rst).
 
-The ESD legs total 2.13 and 2.60 ohm (pad pair, VDD and VSS) and 2.85 and
-3.32 ohm (core pair), each with 1.11 ohm of diode on-resistance, from
-scripts/leg_totals.tcl on the drawn core. The gate is back within 1 mV of its
-settled value at most 0.94 us after a range change, before each 1 us window.
-The schematic headroom table (`make headroom` at ss_cold) reads 122 mV of
-Vds - Vdsat at least and 0.84 V across RL. The corner crossings, the attempts
-made at them and what one of them still misses are in doc/design_notes.rst
-and signoff/pending.
-
-The models sign-off run takes about 7 minutes on 8 cores, of which the three
-planted faults take 6 (the layout fault remakes the layout and extraction at
-every corner), and the core's run under 2 minutes, most of it DRC. The longest
-single run, the system transient on the extracted core, takes 28 s of CPU at
-ss_cold (`signoff sim` of system alone, one core), within the 3 minutes a
-corner. `.ci/run` on a clean clone with an empty HOME spent 490 s in `make
-test` on 8 cores, after the package installation.
-
-Open items, each with its reason, are in `signoff/pending`. The design review
-cases and where each stands are in `doc/design_review.rst`, and the design
-failures met so far with their fixes in `doc/design_notes.rst`.
+Stability over the package comes from a separate ground pin for the buffer
+(VSSO). The bias is a constant-gm loop inside the NMOS mirror fed by IBIAS,
+so M1's gm follows 1/R of the poly and VCAS is referred to VSS; `make
+headroom` holds every 1.62 V grid point (125.7 mV of Vds - Vdsat at least,
+schematic). The clamp has a three-stage driver and stays off during a supply
+ramp of 5 us or longer at its longest RC with fast devices. The ESD legs total
+2.35, 2.97, 3.03 and 3.56 ohm (pad VDD and VSS, core VDD and VSS), counted to
+the clamp's fingers with 1.2 ohm a diode. What is still open, each with its
+reason and best figure, is in `signoff/pending`: the high-range S11 and the
+noise figure at the hot, fast, low-supply grid points, the budgets, the gate
+with every leg at 1.5 times its total, the current density of the pad pair's
+stripes and taps in the zap, and the model's later step.
 
 ## Commands
 
@@ -129,7 +125,7 @@ the powered benches at the corner crossings, `make headroom` the headroom
 table from the schematic, `make linearity` the compression points at tt, and
 `make plots` the datasheet's curves (one `signoff sim` at tt, drawn by
 gnuplot) and the layout picture. `tclsh scripts/datasheet.tcl
-build/signoff/cavrin/spec/values.csv doc/datasheet_table.rst NAME` writes the
+build/signoff/cavrin/spec/values.csv signoff/pending doc/datasheet_table.rst NAME` writes the
 datasheet's table from a sign-off run. CI runs `.ci/run`, which installs the
 Debian packages it needs (tcl, tcllib, make, patch, gnuplot-nox) and calls
 `make test`.
