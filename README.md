@@ -95,8 +95,9 @@ esd_gate_ps and esd_gate_nd judge the same figures (a 'tool:' row in
 signoff/pending). The low-range mismatch rows now run at the low range's two
 worst grid points (ff_hot, 85 C, 1.62 V and ss_cold, 27 C, 1.98 V); the run
 above still ran them at the corners' own pairing (-1.84 to -1.13 dB at ff_hot,
-0.57 to 2.03 dB at ss_cold), and `signoff sim` runs at the two grid points read
--2.83 to -2.06 dB and 1.51 to 2.49 dB (doc/design_notes.rst).
+0.57 to 2.03 dB at ss_cold), and the sign-off run of `.ci/run` on the clean
+clone of commit d1b4ca7 read -2.83 to -2.11 dB and 1.15 to 2.45 dB at the two
+grid points, both met.
 
 Stability over the package comes from a separate ground pin for the buffer
 (VSSO). The bias is a constant-gm loop inside the NMOS mirror fed by IBIAS,
@@ -110,6 +111,11 @@ reason and best figure, is in `signoff/pending`: the high-range S11 and the
 noise figure at the hot, fast, low-supply grid points, the budgets, the gate
 with every leg at 1.5 times its total, the current density of the pad pair's
 stripes and taps in the zap, and the model's later step.
+
+`.ci/run` on a clean clone of commit d1b4ca7 with an empty HOME passed in
+1289 s of `make test` on 8 cores (both configurations SIGNOFF OPEN with only
+pending items open, four of four faults caught in 898 s), with the same
+figures as the run above.
 
 ## Commands
 
