@@ -541,8 +541,12 @@ Input compression
    0.001 dB from S21 of the sign-off run. The
    low range reaches its compression point with about 10 dB less output than
    the high range (-13.7 against -3.8 dBm), which points to a limit ahead of
-   the buffer; that was not traced further. The model's defaults carry both
-   compression points.
+   the buffer; that was not traced further.
+
+   On commit a03a506 `make linearity` reads -16.89 dBm in the high range and
+   -12.57 dBm in the low range (extracted, tt), at gains of 12.893 and 0.475 dB
+   at -40 dBm. The datasheet gives these. The model's defaults still carry
+   -16.17 and -12.73 dBm from the run on the design with the package.
 
 Tone start-up and step
    Each run starts from the operating point, and only the 41 cycles after
@@ -1010,6 +1014,16 @@ Unequal bonds
    and 0.928), where most of the return goes back through lvss. The VSSO bond
    must therefore lie within the same 0.1 to 0.5 nH range as the VSS bonds.
 
+   That range holds mu only. With 0.5 nH on VSS and 0.1 nH on VSSO at 85 C
+   and 1.62 V (`signoff sim signoff/cavrin.toml sparam --corner ff_hot,ff_cold
+   --samples 0 --at temp=85 --at vdd=1.62 --at lvss=0.5n --at lvsso=0.1n` on
+   commit a03a506, extracted core) the low-range S21 reads -3.18 dB at ff,
+   res and cap low, below the -3 dB limit (-2.44 dB with 0.25 nH on both), and
+   the high-range S11 -6.79 dB at ff, res and cap high (-7.35 dB). The long
+   VSS bond degenerates M1, while the short VSSO bond sets how much of the
+   buffer's signal current returns under M1. The datasheet's rows are given
+   for 0.25 nH on each ground.
+
 Cost of the cure in the band
    Against the same grid before the change (extracted core, default package)
    the worst points moved as follows: high-range S11 from -7.86 to -6.55 dB
@@ -1113,6 +1127,15 @@ Shortest supply ramp
    current is then the first stage's crowbar and the charging of the core, 63 uA at 5 us,
    12.2 uA at 7 us, 7.6 uA at 8 us and 4.3 uA at 10 us. The shortest ramp that keeps the
    clamp off is 5 us, and the 10 uA limit holds from 8 us.
+
+   With a 1 us ramp at tt the clamp fires in the whole IP. The power deck of `signoff run
+   signoff/cavrin.toml --only spec` on commit a03a506 at tt, with both ramps edited to
+   1 us and run under ngspice (extracted core), reads the clamp gate at 1.50 V and 1.69 A
+   from the supply at 1.12 us. ngspice then stops on a time step too small at VDD, with
+   trapezoidal and with Gear integration, so this run does not follow what the clamp does
+   after it fires. The oscillation with the supply package that the datasheet warns of
+   was seen in earlier runs whose decks are not kept. The datasheet gives 5 us as the
+   shortest ramp.
 
 Start of the unpowered decks
    Both ESD decks start with uic and no .ic, so every node of the extraction starts at 0 V.

@@ -224,7 +224,7 @@ rows give where each stands at the grid run named in them.
      - A 1 us supply ramp fired the clamp, and the datasheet gave no shortest ramp.
      - medium
      - The datasheet gives the shortest ramp that keeps the clamp off at the longest-RC point with fast devices, from a run.
-     - 5 us is the shortest ramp that keeps the clamp off at ff, res and cap high, 85 C, 1.98 V (a 4 us ramp fires it), from a run of the clamp deck with the ramp changed (design notes). Met.
+     - The datasheet and README make a ramp of 5 us or longer from 0 V to VDD a condition of use, the shortest that keeps the clamp off at ff, res and cap high, 85 C, 1.98 V. Met.
    * - V8
      - The shipped model has the tt parameters only and no supply, bias or power-down pins, so away from tt it differs from the transistors.
      - medium

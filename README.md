@@ -48,7 +48,13 @@ from the GDS that `make layout` writes.
 | GAIN_HI | 1.8 V CMOS input, high selects the high range |
 | IBIAS | 100 uA fed into the pin from the chip's reference; with no current the amplifier is off |
 | VDD, VSS | 1.62 to 1.98 V supply, -40 to 85 C |
-| VSSO | ground of the output buffer's sink and its decoupling, bonded apart from VSS (0.1 to 0.5 nH, both bonds within that range) |
+| VSSO | ground of the output buffer's sink and its decoupling, bonded apart from VSS |
+
+The results below hold with 0.25 nH on each ground bond. Both bonds anywhere
+within 0.1 to 0.5 nH keep mu above 1, but not every other row. With 0.5 nH on
+VSS and 0.1 nH on VSSO the low-range gain falls below its -3 dB limit at the
+fast, hot, low-supply corner, and the high-range S11 is worse than its listed
+worst figure.
 
 ## Results
 
@@ -104,7 +110,10 @@ Stability over the package comes from a separate ground pin for the buffer
 so M1's gm follows 1/R of the poly and VCAS is referred to VSS; `make
 headroom` holds every 1.62 V grid point (125.7 mV of Vds - Vdsat at least,
 schematic). The clamp has a three-stage driver and stays off during a supply
-ramp of 5 us or longer at its longest RC with fast devices. The ESD legs total
+ramp of 5 us or longer at its longest RC with fast devices, so the supply
+must rise from 0 V to VDD in 5 us or longer. A faster ramp fires the clamp,
+which then oscillates with the supply package and drives VDD far above
+1.98 V. The ESD legs total
 2.35, 2.97, 3.03 and 3.56 ohm (pad VDD and VSS, core VDD and VSS), counted to
 the clamp's fingers with 1.2 ohm a diode. What is still open, each with its
 reason and best figure, is in `signoff/pending`: the high-range S11 and the
