@@ -1018,8 +1018,9 @@ Unequal bonds
    and 1.62 V (`signoff sim signoff/cavrin.toml sparam --corner ff_hot,ff_cold
    --samples 0 --at temp=85 --at vdd=1.62 --at lvss=0.5n --at lvsso=0.1n` on
    commit a03a506, extracted core) the low-range S21 reads -3.18 dB at ff,
-   res and cap low, below the -3 dB limit (-2.44 dB with 0.25 nH on both), and
-   the high-range S11 -6.79 dB at ff, res and cap high (-7.35 dB). The long
+   res and cap low, below the -3 dB limit, and the high-range S11 -6.79 dB at
+   ff, res and cap high. With 0.25 nH on both the spec run of the same commit
+   reads -2.44 and -7.35 dB there. The long
    VSS bond degenerates M1, while the short VSSO bond sets how much of the
    buffer's signal current returns under M1. The datasheet's rows are given
    for 0.25 nH on each ground.
@@ -1136,6 +1137,14 @@ Shortest supply ramp
    after it fires. The oscillation with the supply package that the datasheet warns of
    was seen in earlier runs whose decks are not kept. The datasheet gives 5 us as the
    shortest ramp.
+
+Repeat of the ESD figures
+   The ESD figures of `signoff run signoff/cavrin.toml --only spec` on commit a03a506 and
+   of the sign-off run of `.ci/run` on a fresh clone of commit fcf306a (the same
+   circuits, each with its own extraction) differ by up to 14 mV in the PS rail peak,
+   8 mV in the PS gate and oxide peaks and 2 mV in ND, while every RF and model figure
+   is equal. The datasheet's ESD entries can therefore move in their last digit from
+   one run to the next. The cause was not traced.
 
 Start of the unpowered decks
    Both ESD decks start with uic and no .ic, so every node of the extraction starts at 0 V.

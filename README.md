@@ -109,11 +109,11 @@ Stability over the package comes from a separate ground pin for the buffer
 (VSSO). The bias is a constant-gm loop inside the NMOS mirror fed by IBIAS,
 so M1's gm follows 1/R of the poly and VCAS is referred to VSS; `make
 headroom` holds every 1.62 V grid point (125.7 mV of Vds - Vdsat at least,
-schematic). The clamp has a three-stage driver and stays off during a supply
-ramp of 5 us or longer at its longest RC with fast devices, so the supply
-must rise from 0 V to VDD in 5 us or longer. A faster ramp fires the clamp,
-which then oscillates with the supply package and drives VDD far above
-1.98 V. The ESD legs total
+schematic). The clamp has a three-stage driver. The supply must rise from
+0 V to VDD in 5 us or longer, the shortest ramp that keeps the clamp off at
+its longest RC with fast devices. A faster ramp fires the clamp, which then
+oscillates with the supply package and drives VDD far above 1.98 V. The ESD
+legs total
 2.35, 2.97, 3.03 and 3.56 ohm (pad VDD and VSS, core VDD and VSS), counted to
 the clamp's fingers with 1.2 ohm a diode. What is still open, each with its
 reason and best figure, is in `signoff/pending`: the high-range S11 and the
